@@ -1,0 +1,45 @@
+# levelwake build and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PRIM_CELLS := hbt_abba hbt_abba2
+SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
+
+# Run the sources of this tree, also in a copy that signoff makes for a fault
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all test venv layouts signoff drc lvs pex lock clean
+
+all: signoff
+
+# Install the package and its test tools into a local environment
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Build each demo cell in its own run folder
+build/prim/%.gds: $(VENV)/.installed $(SOURCES)
+	$(PY) -m levelwake.build $* --out $@ --run-dir build/run/$*
+
+layouts: $(PRIM_CELLS:%=build/prim/%.gds)
+
+signoff: layouts
+	signoff run signoff/prim.toml
+
+drc lvs pex: layouts
+	signoff run signoff/prim.toml --only $@
+
+lock:
+	signoff lock
+
+test: venv
+	$(PY) -m pytest -v
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+Design review
+=============
+
+This is the project's record of the design review of levelwake and its detector block wur. Each finding is listed with the test or run that answers it and whether that test or run exists yet. A later change fills in each row as its part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Covered by
+     - Status
+   * - 1
+     - At -25 dBm the detector shift is about two thirds of the first estimate. The source resistance against the input reactance and the base-emitter capacitance against Cf had been left out, and with the worst offset the shift fell below the trip point.
+     - serious
+     - Spec rows ``signal_margin`` and ``idle_margin`` in ``signoff/wur.limits.toml``, at every corner.
+     - Not built yet. The detector benches must come first.
+   * - 2
+     - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
+     - serious
+     - The once-off 2.4 GHz reference run at reltol = 1e-5 and 1e-6, which must differ by less than 0.1 mV.
+     - Not built yet. The detector schematic must come first.
+   * - 3
+     - The carrier bench cannot measure its figure from the slope of det. After the carrier changes, det falls fast enough that Isink + Cf dv/dt turns negative, and the slope that matters is smaller than the tolerance and the ripple.
+     - serious
+     - Spec row ``carrier_equivalence``, taken from ``.ac`` of the extracted input network at both carriers, and the once-off settled 2.4 GHz transient at the typical corner.
+     - Not built yet. The carrier bench must come first.
+   * - 4
+     - The simulation carrier of about 1 MHz leaves ripple on det as large as the threshold.
+     - serious
+     - The figure ``pattern.ripple_mv``, and the once-off run of the pattern bench at half the time step and a tenfold tighter tolerance, which must give the same errors and margin.
+     - Not built yet. The pattern bench must come first.
+   * - 5
+     - The start-up row passes a block whose reference never starts, because a dead block is static and reads as settled.
+     - serious
+     - Spec row ``startup``, which counts the block as settled only when out is low, det - ref is within 0.5 mV of its final value and the supply current is within 50 % of a run that starts. Every transient bench starts from the same supply ramp. The planted fault ``startup_removed`` must fail ``spec:startup``.
+     - Not built yet. The bias circuit with its start-up must come first (``levelwake:fault:startup_removed`` in ``signoff/pending``).
+   * - 6
+     - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
+     - serious
+     - Tests that run each client call exactly as written, and the matching check on each demo cell.
+     - Exists for ``hbt_pair``. ``test_client_call`` in ``tests/test_hbt_pair.py`` runs the call exactly as written, and the demo cell ``hbt_abba`` is that call, with no DRC violation, a matching LVS and a passing extraction in ``signoff run signoff/prim.toml``. Not built yet for ``mirror``, ``cap_array`` and ``res_array``. The matching check is not in sign-off yet (``levelwake:check:matching`` in ``signoff/pending``).
+   * - 7
+     - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
+     - minor
+     - Spec row ``offset`` at 0 °C and 60 °C, with VTH(T) at the bench's own temperature subtracted.
+     - Not built yet. The comparator and the offset bench must come first.
+   * - 8
+     - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
+     - minor
+     - Text in the sizing report and the datasheet saying that mismatch, current gain and rectification are extrapolated.
+     - Not written yet. The sizing script and the datasheet must come first. ``README.md`` already states it.
+   * - 9
+     - The area target was smaller than the sum of its largest parts.
+     - minor
+     - Spec rows ``core_width`` and ``core_height``. ``hbt_pair`` places Nx = 1 units at a 7.1 um column pitch.
+     - The 7.1 um pitch exists in ``hbt_pair``. The block layout is not built yet.
+   * - 10
+     - The CI time assumed that the benches run in parallel.
+     - minor
+     - A two-core timing (``taskset -c 0,1``) of a whole run in each issue that adds a bench.
+     - Not built yet. No bench exists yet.
+   * - 11
+     - The next-release blocks stand in ``signoff/pending`` and keep this release from being cut until they are built.
+     - minor
+     - The rows ``levelwake:next:synapse``, ``levelwake:next:lif_neuron`` and ``levelwake:next:receiver_pair`` in ``signoff/pending``.
+     - Exists.
+
+Second review (issue 8)
+-----------------------
+
+The second review gave six cases. Each one sets a rule that its part must keep when it is built, and each stands as a row in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 22 14
+
+   * - No.
+     - Case
+     - Rule
+     - Covered by
+     - Status
+   * - S1
+     - The 10 us supply ramp can kick a reference that is started through a capacitor. A slow ramp or a supply dip may then leave it dead.
+     - The startup bench also runs a ramp of 100 ms or longer and a supply dip with recovery at every corner, and reports the worst settling time. The start-up path must work at DC.
+     - Spec row ``startup``, open as ``wur:spec:startup``
+     - Not built yet. The bias circuit and the startup bench must come first.
+   * - S2
+     - With hysteresis, a part at the allowed -2 mV offset can latch high after the first RF bit, and no row measures the falling trip point.
+     - The trip sweep runs in both directions. ``idle_margin`` is taken from the falling trip and ``signal_margin`` from the rising one.
+     - Spec rows ``idle_margin`` and ``signal_margin``, open as ``wur:spec:idle_margin`` and ``wur:spec:signal_margin``
+     - Not built yet. The comparator and the offset sweep must come first.
+   * - S3
+     - The pattern is never decoded with an offset in place, and the static margins leave nothing for time or noise.
+     - The pattern bench also runs at every corner with +2 mV and -2 mV injected at det and ref and with noise on. ``pattern.errors`` is the worst count.
+     - Spec row ``pattern_errors``, open as ``wur:spec:pattern_errors``
+     - Not built yet. The pattern bench must come first.
+   * - S4
+     - The comparator's own noise is in no bench and not in the idle margin.
+     - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
+     - Spec rows ``idle_margin`` and ``noise_model``, open as ``wur:spec:idle_margin`` and ``wur:spec:noise_model``
+     - Not built yet. The comparator and the noise bench must come first.
+   * - S5
+     - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
+     - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.
+     - Spec row ``carrier_equivalence``, open as ``wur:spec:carrier_equivalence``
+     - Not built yet. The filter capacitor and the carrier bench must come first.
+   * - S6
+     - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
+     - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.
+     - Spec row ``no_toggle_mismatch``, open as ``wur:spec:no_toggle_mismatch``
+     - Not built yet. The idle bench must come first.

@@ -1,0 +1,148 @@
+# levelwake
+
+levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. The npn13G2 pair `hbt_pair` is built. The current mirror (`mirror`), the capacitor array (`cap_array`) and the resistor array (`res_array`) will follow.
+
+The library will be proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven detector and its replica are matched arrays of npn13G2 emitter followers, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block is not built yet.
+
+## What the machine needs
+
+- `PDK_ROOT` pointing at a folder that holds the `ihp-sg13g2` kit (CI uses `/opt/pdk`).
+- KLayout on `PATH`. levelwake runs the kit's PCells in it.
+- Python 3.10 or newer, with the `venv` module.
+- The sign-off tool `signoff`, installed on the machine and described by `signoff help`. Because it runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, and ngspice, `magic`, `netgen` and `ngspice` must be on `PATH` as well.
+
+## Setting up
+
+On a fresh machine you need two commands:
+
+```
+make
+make test
+```
+
+`make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
+
+`make test` runs the unit tests with pytest and then the same build and sign-off. This is what CI runs, through `.ci/run`. That script installs make, python3-venv, git and rsync with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
+
+## Reading the sign-off
+
+The last line of a `signoff` run is its verdict.
+
+| Last line | Meaning |
+|---|---|
+| `SIGNOFF PASS` | Every check passed or had nothing to judge. Only this run is signed off. |
+| `SIGNOFF OPEN` | Checks failed, and every one of them is listed in `signoff/pending`. The exit status is 0. |
+| `SIGNOFF PARTIAL` | `--only` left checks out, as `make drc`, `make lvs` and `make pex` do. |
+| `SIGNOFF FAIL` | A check failed that is not on the pending list. The exit status is 1. |
+| `SIGNOFF ERROR` | The configuration could not be read. The exit status is 2. |
+
+A check that cannot run, because of a missing file, a crash or a time-out, fails. Each run empties `build/signoff/prim/` first and then writes `report.json` there, with the verdict, the figures and every item, next to each tool's script and log.
+
+`signoff/pending` holds every open item of the project, one row each, with a key and then its reason. A key of the form `NAME:CHECK` or `NAME:CHECK:ITEM` names a check of the configuration `prim` or `wur`, and `*` stands for any name or item. For example, `wur:spec:startup` is the `startup` row of the detector's specification, and `wur:spec` holds every other row of it until the benches exist. Keys that begin with `levelwake:` are the project's own record of parts that are not built yet, such as `levelwake:prim:mirror`. An open item is still run and printed. A row must be removed as soon as nothing under it fails. The pending list is locked along with the specification. Your copy may drop or narrow a row, and the only row you may add is one whose reason begins with `tool:`.
+
+`make lock` runs `signoff lock`. It compares the copied specification files (`signoff/prim.limits.toml` and `signoff/wur.limits.toml`) with their locked originals and checks that every row of `signoff/pending` falls under a locked row. Never edit the two limits files, because a changed copy fails the lock.
+
+## Make targets
+
+| Command | What it does |
+|---|---|
+| `make` | Creates the environment, builds every demo cell and runs `signoff run signoff/prim.toml`. |
+| `make test` | Runs pytest, then the same build and sign-off. |
+| `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
+| `make lvs` | The same with `--only lvs`. |
+| `make pex` | The same with `--only pex`. |
+| `make lock` | Runs `signoff lock`. |
+| `make clean` | Removes `build/`. The environment in `.venv` is kept. |
+| `python -m levelwake.build hbt_abba --out build/prim/hbt_abba.gds` | Builds one demo cell and writes its subcircuit beside it (`build/prim/hbt_abba.spice`). |
+
+For now the sign-off targets act on the primitives only. Run the build command from the repository root with the environment's Python (`.venv/bin/python`, or `python` after `source .venv/bin/activate`). It makes the device cells in `build/run/CELL/` unless you give another folder with `--run-dir`.
+
+## Using hbt_pair
+
+```python
+from levelwake.prim import hbt_pair
+
+cell = hbt_pair("npn13G2", pattern="ABBA/BAAB", dummies=1, name="input_pair")
+cell.write("build/input_pair.gds")
+```
+
+`cell.write` writes the GDS and the subcircuit beside it (`build/input_pair.spice`). `cell.ports` lists the ports in subcircuit order, and `cell.info` holds the unit counts, the pitch and the outline in um.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `model` | none | Device model. Only `"npn13G2"` is taken. |
+| `pattern` | `"ABBA"` | Units of group A and group B, with rows separated by `/`. The first row is placed at the bottom. |
+| `dummies` | `1` | Dummy units at each end of every row. |
+| `guard` | `"ptap"` | Guard ring. Only `"ptap"` is taken. |
+| `nx` | `1` | `Nx` of each unit's PCell, within the range the kit's PCell accepts (1 to 10 in the installed kit). |
+| `name` | `"hbt_pair"` | Keyword only. Name of the top cell and the subcircuit. |
+| `run_dir` | `build/run/NAME` | Keyword only. Folder in which the kit's PCells are run and kept for reuse. |
+
+| Port | Layer | Connects |
+|---|---|---|
+| `ca` | Metal5 | collectors of group A |
+| `ba` | Metal5 | bases of group A |
+| `ea` | Metal5 | emitters of group A |
+| `cb` | Metal5 | collectors of group B |
+| `bb` | Metal5 | bases of group B |
+| `eb` | Metal5 | emitters of group B |
+| `sub` | Metal1 | substrate, unit rings, guard ring and every terminal of the dummies |
+
+### Placement
+
+Each unit is one npn13G2 PCell with `Nx = nx`, drawn by KLayout from the kit and placed by gdstk on the kit's 5 nm grid. For `Nx = 1` the columns are 7.1 um apart and the rows 7.51 um. Every row has `dummies` dummy units at each end, with all four terminals of each dummy on `sub`. The p+ ring that each unit carries is contacted, and one Metal1 sheet joins all of these rings to a contacted ptap guard ring around the array. Via stacks take the emitter, collector and base of every A and B unit up to Metal4 tracks along its row, with one pair of tracks (A and B) for each terminal and row. The tracks end on Metal5 trunks outside the guard ring, the A side on the left and the B side on the right. The six group ports are labelled on the trunks, and `sub` is labelled on the Metal1 of the guard ring.
+
+### Netlist
+
+The subcircuit is written from the parameters, not extracted from the layout. It holds one npn13G2 instance for every unit, dummies included, each with `Nx = nx`, in the port order `ca ba ea cb bb eb sub`. Units are never merged with `m=` or a larger `Nx`. The kit's npn13G2 mismatch model draws the area of each instance with its own 10 % deviation, and only separate instances average it out.
+
+### Errors
+
+Every bad argument raises `levelwake.LevelwakeError` before anything is run or written. The error is raised for:
+
+- a model the kit does not have (such as `nokit`), or a kit model other than npn13G2,
+- a pattern that is empty or garbled (letters other than A and B, an empty row, rows of unequal length),
+- a pattern with unequal counts of A and B, or with no common centroid of the two groups,
+- a number of dummies that is negative or not a whole number,
+- an `nx` outside the range of the PCell, which is read from the kit,
+- a guard other than `"ptap"`.
+
+A missing `PDK_ROOT`, a kit folder that is not there and a missing KLayout raise the same error.
+
+## Demo cells
+
+`signoff/prim.toml` lists two demo cells, and `levelwake/demos.py` gives the call that builds each of them.
+
+| Cell | Call | Units | Dummies | Area (um2) | LVS |
+|---|---|---|---|---|---|
+| `hbt_abba` | `hbt_pair("npn13G2", pattern="ABBA", dummies=1, guard="ptap", nx=1)` | 4 | 2 | 472.88 | 6 devices, 7 ports |
+| `hbt_abba2` | `hbt_pair("npn13G2", pattern="ABBAABBA/BAABBAAB", dummies=1)` | 16 | 4 | 1327.7 | 20 devices, 7 ports |
+
+The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`hbt_abba.area_um2` and `hbt_abba2.area_um2`). In that run both cells had no DRC violation, matched in LVS and passed extraction. `hbt_abba` is the client's call exactly as written.
+
+## Kit facts
+
+- The kit fixes the npn13G2 emitter at 0.07 um by 0.9 um in both its model and its LVS. A shorter drawn emitter is seen by neither, so `hbt_pair` always draws 0.07 um by 0.9 um, and the emitter length of a group is its number of units times 0.9 um.
+- Two npn13G2 PCells need a pitch of 7.1 um (rule pSD.b), which sets the column pitch of `hbt_pair`.
+- The detector will run its units at about 0.4 nA each, where VBE is 0.37 V to 0.5 V. The kit states its npn13G2 model for VBE from 0.65 V to 0.96 V, so at that bias the mismatch, the current gain and the rectification are extrapolated.
+
+## Repository layout
+
+| Folder | Contents | State |
+|---|---|---|
+| `levelwake/prim` | primitives and their shared placement, routing and ring code | `hbt_pair` only |
+| `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
+| `levelwake/check` | the matching check | not in sign-off yet (`levelwake:check:matching` is open) |
+| `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | empty |
+| `levelwake/blocks` | floorplan and routing of `wur` | empty |
+| `schematics` | xschem schematics and symbols | empty |
+| `benches` | ngspice testbenches and their post scripts | empty |
+| `signoff` | `prim.toml`, the copied limits files and the pending list | no `wur.toml` yet |
+| `views` | LEF, Verilog-A model and symbol as handed over | empty |
+| `doc` | design review table, and later the datasheet and the sizing report | `design_review.rst` only |
+| `tests` | unit tests run by pytest | tests of `hbt_pair` and of the kit module |
+| `tests/cases` | test cases written in this project | empty |
+| `tests/fixtures` | test inputs taken from elsewhere | empty |
+| `tests/faults` | planted test bugs | not in sign-off yet (`levelwake:fault:*` rows are open) |
+
+Each folder marked empty holds only a README.md that says what goes there.
