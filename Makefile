@@ -9,7 +9,7 @@ SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts signoff drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff drc lvs pex lock clean
 
 all: signoff
 
@@ -28,7 +28,11 @@ build/prim/%.gds: $(VENV)/.installed $(SOURCES)
 
 layouts: $(PRIM_CELLS:%=build/prim/%.gds)
 
-signoff: layouts
+# Prove each built array's centroids, dummies and guard ring from its GDS
+check: layouts
+	$(PY) -m levelwake.check $(PRIM_CELLS:%=build/prim/%.gds)
+
+signoff: layouts check
 	signoff run signoff/prim.toml
 
 drc lvs pex: layouts

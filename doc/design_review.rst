@@ -44,7 +44,7 @@ First review
      - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
      - serious
      - Tests that run each client call exactly as written, and the matching check on each demo cell.
-     - Exists for ``hbt_pair``. ``test_client_call`` in ``tests/test_hbt_pair.py`` runs the call exactly as written, and the demo cell ``hbt_abba`` is that call, with no DRC violation, a matching LVS and a passing extraction in ``signoff run signoff/prim.toml``. Not built yet for ``mirror``, ``cap_array`` and ``res_array``. The matching check is not in sign-off yet (``levelwake:check:matching`` in ``signoff/pending``).
+     - Exists for ``hbt_pair``. ``test_client_call`` in ``tests/test_hbt_pair.py`` runs the call exactly as written, and the demo cell ``hbt_abba`` is that call, with no DRC violation, a matching LVS and a passing extraction in ``signoff run signoff/prim.toml``. The matching check (``make check``, ``python -m levelwake.check``) proves the centroids, dummies and guard ring of both demo cells from their GDS, and the faults ``abba_swapped`` and ``guard_deleted`` in ``signoff/prim.toml`` must fail it. Not built yet for ``mirror``, ``cap_array`` and ``res_array``.
    * - 7
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
@@ -109,7 +109,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
      - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.
      - Spec row ``carrier_equivalence``, open as ``wur:spec:carrier_equivalence``
-     - Not built yet. The filter capacitor and the carrier bench must come first.
+     - Held for the plan. The study deck ``benches/study/mos_cap_2g4.sp`` (ngspice-45, typical corner) gives 9.9 ohm at 2.4 GHz for one 10 um by 53 um sg13_lv_nmos, against 59.3 ohm and 62.8 ohm with its channel cut into 10 and 20 segments. The filter capacitor and the carrier bench are not built yet.
    * - S6
      - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
      - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.

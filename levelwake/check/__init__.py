@@ -1,0 +1,5 @@
+"""The matching check."""
+
+from levelwake.check.matching import check
+
+__all__ = ["check"]

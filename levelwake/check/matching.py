@@ -1,0 +1,292 @@
+"""Matching check of a built primitive, from its drawn geometry alone."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from levelwake import LevelwakeError
+from levelwake.kit import layer, rule
+
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1"]
+LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+@dataclass
+class Device:
+    kind: str
+    x: float
+    y: float
+    terminals: dict
+    low: float = 0.0
+    high: float = 0.0
+    group: str = ""
+
+
+@dataclass
+class Report:
+    lines: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+
+    def say(self, text):
+        self.lines.append(text)
+        print(text, flush=True)
+
+    def miss(self, item, text):
+        self.misses.append((item, text))
+        self.say(f"MISS {item}: {text}")
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LevelwakeError(f"{path} does not exist")
+    if path.stat().st_size == 0:
+        raise LevelwakeError(f"{path} is empty")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LevelwakeError(f"cannot read {path} as GDS: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LevelwakeError(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+class Geometry:
+    """A flat copy of the layout with its metal connectivity and port labels."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.ports = self._labels()
+        self.top.flatten(True)
+        self.regions = {}
+        self.netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+        self.metal = {}
+        for name in CONDUCTORS:
+            self.metal[name] = self.netlist.make_layer(self._index(name), name)
+            self.netlist.connect(self.metal[name])
+        for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+            self.netlist.connect(self.metal[lower], self.metal[upper])
+        self.netlist.extract_netlist()
+        self.port_of = {}
+        for name, (metal, x, y) in self.ports.items():
+            net = self.net(metal, x, y)
+            if net is None:
+                raise LevelwakeError(f"port label {name} at ({x:.3f}, {y:.3f}) um lies on no {metal}")
+            if net in self.port_of:
+                raise LevelwakeError(f"ports {self.port_of[net]} and {name} are on one net")
+            self.port_of[net] = name
+
+    def _index(self, name, purpose="drawing"):
+        number, datatype = layer(name, purpose)
+        return self.layout.layer(number, datatype)
+
+    def _labels(self):
+        ports = {}
+        for metal in LABELLED:
+            for purpose in ("text", "pin"):
+                shapes = self.top.shapes(self._index(metal, purpose))
+                for shape in shapes.each(kdb.Shapes.STexts):
+                    text = shape.text
+                    if text.string in ports:
+                        raise LevelwakeError(f"port {text.string} is labelled twice")
+                    ports[text.string] = (metal, text.x * self.layout.dbu, text.y * self.layout.dbu)
+        if not ports:
+            raise LevelwakeError("the top cell has no port label on metal")
+        return ports
+
+    def region(self, name, purpose="drawing"):
+        key = (name, purpose)
+        if key not in self.regions:
+            self.regions[key] = kdb.Region(self.top.begin_shapes_rec(self._index(name, purpose))).merged()
+        return self.regions[key]
+
+    def net(self, metal, x, y):
+        found = self.netlist.probe_net(self.metal[metal], kdb.DPoint(x, y))
+        return found.cluster_id if found is not None else None
+
+    def port(self, metal, x, y):
+        net = self.net(metal, x, y)
+        if net is None:
+            return "(no metal)"
+        return self.port_of.get(net, f"(net {net})")
+
+
+def _centre(box, dbu):
+    return ((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu)
+
+
+def find_npn(geometry):
+    """Each TRANS region with emitter windows is one npn13G2 unit."""
+    dbu = geometry.dbu
+    emitters = geometry.region("EmWind")
+    contacts = kdb.Region(geometry.top.begin_shapes_rec(geometry._index("Cont")))
+    activ = geometry.region("Activ")
+    devices = []
+    for polygon in geometry.region("TRANS").each():
+        area = kdb.Region(polygon)
+        windows = list(emitters.inside(area).each())
+        if not windows:
+            continue
+        inner = contacts.inside(area)
+        terminals = {"e": set(), "c": set(), "b": set()}
+        for window in windows:
+            terminals["e"].add(geometry.port("Metal1", *_centre(window.bbox(), dbu)))
+        for contact in inner.interacting(activ).each():
+            terminals["c"].add(geometry.port("Metal1", *_centre(contact.bbox(), dbu)))
+        for contact in inner.not_interacting(activ).each():
+            terminals["b"].add(geometry.port("Metal1", *_centre(contact.bbox(), dbu)))
+        x = sum(_centre(window.bbox(), dbu)[0] for window in windows) / len(windows)
+        y = sum(_centre(window.bbox(), dbu)[1] for window in windows) / len(windows)
+        found = {name: (sorted(nets)[0] if len(nets) == 1 else "(split: " + ", ".join(sorted(nets)) + ")")
+                 if nets else "(none)" for name, nets in terminals.items()}
+        box = polygon.bbox()
+        devices.append(Device("npn13G2", x, y, found, box.bottom * dbu, box.top * dbu))
+    return devices
+
+
+def assign_groups(devices, sub):
+    for device in devices:
+        nets = device.terminals
+        if all(net == sub for net in nets.values()):
+            device.group = "dummy"
+            continue
+        suffixes = {net[1:] if net[:1] == terminal else None for terminal, net in nets.items()}
+        device.group = suffixes.pop().upper() if len(suffixes) == 1 and None not in suffixes else "unassigned"
+
+
+def rows_of(devices):
+    """Devices whose outlines share some height, in rows from the bottom."""
+    rows = []
+    for device in sorted(devices, key=lambda d: (d.y, d.x)):
+        if rows and device.low < min(member.high for member in rows[-1]):
+            rows[-1].append(device)
+        else:
+            rows.append([device])
+    return [sorted(row, key=lambda d: d.x) for row in rows]
+
+
+def check_centroids(report, devices, step):
+    groups = sorted({d.group for d in devices} - {"dummy", "unassigned"})
+    if len(groups) < 2:
+        report.miss("centroid", f"found {len(groups)} matched group ({', '.join(groups) or 'none'}), need two or more")
+        return
+    centroids = {}
+    for group in groups:
+        members = [d for d in devices if d.group == group]
+        centroids[group] = (sum(d.x for d in members) / len(members), sum(d.y for d in members) / len(members))
+        report.say(f"centroid {group}: ({centroids[group][0]:.4f}, {centroids[group][1]:.4f}) um "
+                   f"from {len(members)} units")
+    first = groups[0]
+    for group in groups[1:]:
+        dx = centroids[group][0] - centroids[first][0]
+        dy = centroids[group][1] - centroids[first][1]
+        # Compare in whole nanometres so that float noise cannot tip a one-step case
+        if round(abs(dx) * 1000) > round(step * 1000) or round(abs(dy) * 1000) > round(step * 1000):
+            report.miss("centroid", f"{group} is off {first} by ({dx:+.4f}, {dy:+.4f}) um, "
+                                    f"more than one grid step ({step} um)")
+        else:
+            report.say(f"centroid: {group} on {first} within ({dx:+.4f}, {dy:+.4f}) um")
+
+
+def check_dummies(report, devices, dummies):
+    for index, row in enumerate(rows_of(devices)):
+        label = f"row {index} (y = {row[0].y:.3f} um)"
+        if len(row) < 2 * dummies + 2:
+            report.miss("dummy", f"{label} has {len(row)} devices, too few for {dummies} dummies at each end")
+            continue
+        for end, members in (("left", row[:dummies]), ("right", row[len(row) - dummies:])):
+            for device in members:
+                if device.group != "dummy":
+                    untied = [f"{name} on {net}" for name, net in device.terminals.items() if net != "sub"]
+                    report.miss("dummy", f"{label}, {end} end: the device at ({device.x:.3f}, {device.y:.3f}) um "
+                                         f"is no tied dummy ({', '.join(untied)})")
+        inner = row[dummies:len(row) - dummies]
+        extra = [device for device in inner if device.group == "dummy"]
+        if extra:
+            report.miss("dummy", f"{label} has {len(extra)} tied device(s) inside the row, not only at its ends")
+        if not any(miss[1].startswith(label) for miss in report.misses):
+            report.say(f"dummy: {label} has {dummies} tied dummy at each end and {len(inner)} units")
+
+
+def _loop_around(region, devices_region):
+    """The merged polygons of a region that hold a hole enclosing every device."""
+    loops = []
+    for polygon in region.merged().each():
+        for hole_index in range(polygon.holes()):
+            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole_index))))
+            if (devices_region - hole).is_empty():
+                loops.append(polygon)
+    return loops
+
+
+def check_ring(report, geometry, devices, sub):
+    dbu = geometry.dbu
+    devices_region = kdb.Region()
+    for device in devices:
+        devices_region.insert(kdb.Box(kdb.DBox(device.x - 0.1, device.y - 0.1, device.x + 0.1, device.y + 0.1)
+                                      .to_itype(dbu)))
+    loops = _loop_around(geometry.region("Activ"), devices_region)
+    if not loops:
+        report.miss("ring", f"no closed loop of diffusion surrounds the {len(devices)} devices")
+        return
+    ring = kdb.Region(loops[0])
+
+    # Grow each contact by half the kit's contact space, so a missing contact breaks the loop
+    reach = int(round(rule("Cnt_b") / dbu))
+    contacts = kdb.Region(geometry.top.begin_shapes_rec(geometry._index("Cont"))) & ring
+    problems = []
+    if not _loop_around(contacts.sized(reach) & ring, devices_region):
+        problems.append("its contacts leave a gap")
+    if not _loop_around(geometry.region("Metal1") & ring, devices_region):
+        problems.append("its Metal1 does not run all round")
+    if not (ring - geometry.region("pSD")).is_empty():
+        problems.append("part of it is not p+ (outside pSD)")
+    nets = set()
+    for contact in contacts.each():
+        nets.add(geometry.port("Metal1", *_centre(contact.bbox(), dbu)))
+    if nets != {sub}:
+        problems.append(f"its contacts are on {', '.join(sorted(nets)) or 'nothing'}, not {sub}")
+    box = ring.bbox()
+    where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
+    if problems:
+        report.miss("ring", f"the guard ring at {where}: " + "; ".join(problems))
+    else:
+        report.say(f"ring: closed p+ loop at {where}, contacts and Metal1 all round, on {sub}")
+
+
+def check(path, dummies, guard="ptap"):
+    """Run the matching check on one GDS; returns the report, whose misses are empty on a pass."""
+    report = Report()
+    layout, top = _load(path)
+    report.say(f"levelwake.check: {path} (top cell {top.name})")
+    geometry = Geometry(layout, top)
+    report.say("ports: " + " ".join(sorted(geometry.ports)))
+    if "sub" not in geometry.ports:
+        raise LevelwakeError("the top cell has no sub port label")
+    step = rule("grid")
+
+    devices = find_npn(geometry)
+    if not devices:
+        raise LevelwakeError("no npn13G2 device found (no TRANS region with an emitter window)")
+    assign_groups(devices, "sub")
+    counts = {}
+    for device in devices:
+        counts[device.group] = counts.get(device.group, 0) + 1
+    report.say(f"devices: {len(devices)} npn13G2 (" + ", ".join(f"{g} {n}" for g, n in sorted(counts.items())) + ")")
+    for device in devices:
+        if device.group == "unassigned":
+            wiring = ", ".join(f"{name} on {net}" for name, net in device.terminals.items())
+            report.miss("device", f"the device at ({device.x:.3f}, {device.y:.3f}) um belongs to no group ({wiring})")
+
+    check_centroids(report, devices, step)
+    check_dummies(report, devices, dummies)
+    if guard:
+        check_ring(report, geometry, devices, "sub")
+    report.say("FAIL: " + ", ".join(sorted({item for item, _ in report.misses})) if report.misses else "PASS")
+    return report

@@ -20,7 +20,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
+`make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, runs the matching check on each of them, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
 
 `make test` runs the unit tests with pytest and then the same build and sign-off. This is what CI runs, through `.ci/run`. That script installs make, python3-venv, git and rsync with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
 
@@ -46,7 +46,8 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell and runs `signoff run signoff/prim.toml`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check and runs `signoff run signoff/prim.toml`. |
+| `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off. |
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
@@ -109,6 +110,27 @@ Every bad argument raises `levelwake.LevelwakeError` before anything is run or w
 
 A missing `PDK_ROOT`, a kit folder that is not there and a missing KLayout raise the same error.
 
+## Matching check
+
+The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. A unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and a unit with every terminal on `sub` is a dummy.
+
+The check then requires the following.
+
+| Item | Requirement |
+|---|---|
+| `centroid` | The centroids of the groups coincide within one grid step (5 nm) in x and in y. |
+| `dummy` | Every row has exactly the requested number of tied dummies at each end, and none inside. |
+| `ring` | A closed loop of p+ diffusion surrounds every unit. Its contacts, each grown by the kit's contact space (0.18 um), still form a closed loop, so no gap between contacts exceeds 0.36 um. Its Metal1 runs all round and it is on `sub`. |
+| `device` | Every unit belongs to a group or is a dummy. |
+
+```
+python -m levelwake.check build/prim/hbt_abba.gds --dummies 1
+```
+
+The check prints the ports, the groups with their counts and centroids, each row's dummies and the ring as it goes. Its last line is `PASS` or `FAIL:` with the items that missed, and each miss is a line that begins with `MISS` and names its item. The exit status is 0 on a pass and 1 on any miss or on input it cannot read (a missing, empty or non-GDS file, a layout with no port label or no `sub` label, a label on no metal). Without `--dummies` it takes the count from the demo call of the same name in `levelwake/demos.py`. `make check` runs it on every demo cell, and `make` and `make test` run it before the sign-off.
+
+Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a patch (`tests/faults/abba_swapped.patch`) that swaps the first A and B units of the first row in the layout after the pattern passed its own centroid test, so the SPICE netlist and LVS are unchanged, and the check must report `MISS centroid`. `guard_deleted` is a build step (`tests/faults/guard_deleted.py`) that deletes the guard ring's diffusion from the built `hbt_abba.gds`, and the check must report `MISS ring`. `signoff run` plants each fault in a copy of the project and passes the `faults` check only when both are caught.
+
 ## Demo cells
 
 `signoff/prim.toml` lists two demo cells, and `levelwake/demos.py` gives the call that builds each of them.
@@ -132,17 +154,17 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 |---|---|---|
 | `levelwake/prim` | primitives and their shared placement, routing and ring code | `hbt_pair` only |
 | `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
-| `levelwake/check` | the matching check | not in sign-off yet (`levelwake:check:matching` is open) |
+| `levelwake/check` | the matching check | npn13G2 arrays |
 | `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | empty |
 | `levelwake/blocks` | floorplan and routing of `wur` | empty |
 | `schematics` | xschem schematics and symbols | empty |
-| `benches` | ngspice testbenches and their post scripts | empty |
+| `benches` | ngspice testbenches and their post scripts | one study deck in `benches/study` |
 | `signoff` | `prim.toml`, the copied limits files and the pending list | no `wur.toml` yet |
 | `views` | LEF, Verilog-A model and symbol as handed over | empty |
 | `doc` | design review table, and later the datasheet and the sizing report | `design_review.rst` only |
 | `tests` | unit tests run by pytest | tests of `hbt_pair` and of the kit module |
 | `tests/cases` | test cases written in this project | empty |
 | `tests/fixtures` | test inputs taken from elsewhere | empty |
-| `tests/faults` | planted test bugs | not in sign-off yet (`levelwake:fault:*` rows are open) |
+| `tests/faults` | planted test bugs | `abba_swapped` and `guard_deleted` |
 
 Each folder marked empty holds only a README.md that says what goes there.
