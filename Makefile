@@ -3,20 +3,19 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PRIM_CELLS := hbt_abba hbt_abba2
+PRIM_CELLS := hbt_abba hbt_abba2 mirror_p112 mirror_n114
 SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts check signoff drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff compare drc lvs pex lock clean
 
-all: signoff
+all: signoff compare
 
 # Install the package and its test tools into a local environment
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
@@ -35,6 +34,10 @@ check: layouts
 signoff: layouts check
 	signoff run signoff/prim.toml
 
+# Second simulation of each primitive bench: schematic and hand value at the typical corner
+compare: layouts
+	$(PY) -m levelwake.compare signoff/prim.toml mirror --expect d1_d0=1 --expect d2_d0=2
+
 drc lvs pex: layouts
 	signoff run signoff/prim.toml --only $@
 
@@ -43,7 +46,7 @@ lock:
 
 test: venv
 	$(PY) -m pytest -v
-	$(MAKE) signoff
+	$(MAKE) signoff compare
 
 clean:
 	rm -rf build

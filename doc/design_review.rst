@@ -44,7 +44,7 @@ First review
      - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
      - serious
      - Tests that run each client call exactly as written, and the matching check on each demo cell.
-     - Exists for ``hbt_pair``. ``test_client_call`` in ``tests/test_hbt_pair.py`` runs the call exactly as written, and the demo cell ``hbt_abba`` is that call, with no DRC violation, a matching LVS and a passing extraction in ``signoff run signoff/prim.toml``. The matching check (``make check``, ``python -m levelwake.check``) proves the centroids, dummies and guard ring of both demo cells from their GDS, and the faults ``abba_swapped`` and ``guard_deleted`` in ``signoff/prim.toml`` must fail it. Not built yet for ``mirror``, ``cap_array`` and ``res_array``.
+     - Exists for ``hbt_pair`` and ``mirror``. ``tests/test_hbt_pair.py`` and ``tests/test_mirror.py`` run the calls exactly as written, and the demo cells ``hbt_abba`` and ``mirror_p112`` are those calls, with ``mirror_p112`` doubled to 2, 2 and 4 units as ``ABCC/CCBA``. ``signoff run signoff/prim.toml`` ended in SIGNOFF PASS on both, with DRC, LVS and extraction. The matching check (``make check``, ``python -m levelwake.check``) proves the centroids, dummies and guard ring of every demo cell from its GDS, and the faults ``abba_swapped`` and ``guard_deleted`` in ``signoff/prim.toml`` must fail it. Not built yet for ``cap_array`` and ``res_array``.
    * - 7
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor

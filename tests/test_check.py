@@ -293,7 +293,7 @@ BAD_INPUTS = [
     ("labels_off_metal", gds_input(labels_off_metal), r"port label \w+ at .* lies on no Metal"),
     ("no_sub_label", gds_input(no_sub_label), r"no sub port label"),
     ("two_ports_one_net", gds_input(two_ports_on_one_net), r"ports (ca and cb|cb and ca) are on one net"),
-    ("no_npn13G2", gds_input(no_devices), r"no npn13G2 device"),
+    ("no_npn13G2", gds_input(no_devices), r"no device found"),
 ]
 
 
@@ -304,7 +304,7 @@ def test_bad_input(abba, tmp_path, make, message):
         run_check(path)
 
     # Check that the command exits 1 with the same message
-    result = run_command(path, "--dummies", "1", cwd=tmp_path)
+    result = run_command(path, "--dummies", "1", "--guard", "ptap", cwd=tmp_path)
     assert result.returncode == 1, result.stdout + result.stderr
     assert result.stderr.strip(), result.stdout
     assert re.search(message, result.stderr), result.stderr
@@ -313,7 +313,7 @@ def test_bad_input(abba, tmp_path, make, message):
 # Command line
 
 def test_command_good(abba, tmp_path):
-    result = run_command(abba, "--dummies", "1", cwd=tmp_path)
+    result = run_command(abba, "--dummies", "1", "--guard", "ptap", cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "PASS"
 
@@ -327,7 +327,7 @@ def test_command_demo_default(abba, tmp_path):
 
 def test_command_faulty(abba, tmp_path):
     path = edit(abba, tmp_path / "hbt_abba.gds", move_unit(1, 20, 0))
-    result = run_command(path, "--dummies", "1", cwd=tmp_path)
+    result = run_command(path, "--dummies", "1", "--guard", "ptap", cwd=tmp_path)
     assert result.returncode == 1, result.stdout + result.stderr
     assert "MISS centroid" in result.stdout
     assert result.stdout.splitlines()[-1] == "FAIL: centroid"

@@ -7,26 +7,32 @@ from pathlib import Path
 from levelwake import LevelwakeError
 from levelwake.check.matching import check
 from levelwake.demos import REQUESTS
+from levelwake.prim.mirror import DUMMIES as MIRROR_DUMMIES
+
+# Dummies at each row end of a primitive that has no dummies argument
+FIXED_DUMMIES = {"mirror": MIRROR_DUMMIES}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m levelwake.check")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--dummies", type=int, help="dummies requested at each row end (default: the demo call's)")
+    parser.add_argument("--guard", choices=["ptap", "ntap"], help="guard ring requested (default: the demo call's)")
     args = parser.parse_args(argv)
 
     failed = 0
     for path in args.gds:
-        dummies = args.dummies
-        if dummies is None:
-            request = REQUESTS.get(Path(path).stem)
-            if request is None or "dummies" not in request:
-                print(f"levelwake.check: {path}: no requested dummy count; give --dummies", file=sys.stderr)
-                failed += 1
-                continue
-            dummies = request["dummies"]
+        request = REQUESTS.get(Path(path).stem, {})
+        dummies = args.dummies if args.dummies is not None else request.get(
+            "dummies", FIXED_DUMMIES.get(request.get("primitive")))
+        guard = args.guard or request.get("guard")
+        if dummies is None or guard is None:
+            print(f"levelwake.check: {path}: no requested dummy count or guard; give --dummies and --guard",
+                  file=sys.stderr)
+            failed += 1
+            continue
         try:
-            report = check(path, dummies)
+            report = check(path, dummies, guard)
         except LevelwakeError as error:
             print(f"levelwake.check: {path}: {error}", file=sys.stderr)
             failed += 1

@@ -72,6 +72,17 @@ class Geometry:
             self.netlist.connect(self.metal[name])
         for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
             self.netlist.connect(self.metal[lower], self.metal[upper])
+
+        # Diffusion split by the gates, and gate poly, both reach Metal1 through contacts
+        poly = self.netlist.make_layer(self._index("GatPoly"), "poly")
+        contact = self.netlist.make_layer(self._index("Cont"), "contact")
+        diffusion = self.netlist.make_layer(self._index("Activ"), "activ") - poly
+        self.netlist.register(diffusion, "diffusion")
+        self.metal["GatPoly"], self.metal["diffusion"] = poly, diffusion
+        for conductor in (poly, contact, diffusion):
+            self.netlist.connect(conductor)
+        for conductor in (poly, diffusion, self.metal["Metal1"]):
+            self.netlist.connect(contact, conductor)
         self.netlist.extract_netlist()
         self.port_of = {}
         for name, (metal, x, y) in self.ports.items():
@@ -150,14 +161,43 @@ def find_npn(geometry):
     return devices
 
 
-def assign_groups(devices, sub):
+def find_mos(geometry):
+    """Each piece of gate poly over diffusion is one MOS unit."""
+    dbu = geometry.dbu
+    poly = geometry.region("GatPoly")
+    activ = geometry.region("Activ")
+    diffusion = (activ - poly).merged()
+    devices = []
+    for channel in (poly & activ).each():
+        x, y = _centre(channel.bbox(), dbu)
+        sides = diffusion.interacting(kdb.Region(channel))
+        nets = set()
+        for side in sides.each():
+            # Probe a point well inside the diffusion, away from the gate edge
+            inside = kdb.Region(side).sized(-int(round(0.02 / dbu)))
+            point = next(inside.each()).bbox().center() if not inside.is_empty() else side.bbox().center()
+            nets.add(geometry.port("diffusion", point.x * dbu, point.y * dbu))
+        gate = geometry.port("GatPoly", x, y)
+        box = channel.bbox()
+        devices.append(Device("mos", x, y, {"g": gate, "sd": tuple(sorted(nets))}, box.bottom * dbu, box.top * dbu))
+    return devices
+
+
+def assign_groups(devices, tie):
+    """Group of each unit from the ports its terminals reach."""
     for device in devices:
         nets = device.terminals
-        if all(net == sub for net in nets.values()):
+        flat = set(nets["sd"]) | {nets["g"]} if device.kind == "mos" else set(nets.values())
+        if flat == {tie}:
             device.group = "dummy"
-            continue
-        suffixes = {net[1:] if net[:1] == terminal else None for terminal, net in nets.items()}
-        device.group = suffixes.pop().upper() if len(suffixes) == 1 and None not in suffixes else "unassigned"
+        elif device.kind == "mos":
+            drains = [net for net in nets["sd"] if net != "s"]
+            ok = nets["g"] == "g" and len(nets["sd"]) == 2 and "s" in nets["sd"] and len(drains) == 1
+            index = drains[0][1:] if ok and drains[0][:1] == "d" else ""
+            device.group = "ABCDEFGH"[int(index)] if index.isdigit() and int(index) < 8 else "unassigned"
+        else:
+            suffixes = {net[1:] if net[:1] == terminal else None for terminal, net in nets.items()}
+            device.group = suffixes.pop().upper() if len(suffixes) == 1 and None not in suffixes else "unassigned"
 
 
 def rows_of(devices):
@@ -225,7 +265,7 @@ def _loop_around(region, devices_region):
     return loops
 
 
-def check_ring(report, geometry, devices, sub):
+def check_ring(report, geometry, devices, net, guard):
     dbu = geometry.dbu
     devices_region = kdb.Region()
     for device in devices:
@@ -245,19 +285,24 @@ def check_ring(report, geometry, devices, sub):
         problems.append("its contacts leave a gap")
     if not _loop_around(geometry.region("Metal1") & ring, devices_region):
         problems.append("its Metal1 does not run all round")
-    if not (ring - geometry.region("pSD")).is_empty():
+    if guard == "ptap" and not (ring - geometry.region("pSD")).is_empty():
         problems.append("part of it is not p+ (outside pSD)")
+    if guard == "ntap" and not (ring & geometry.region("pSD")).is_empty():
+        problems.append("part of it is not n+ (inside pSD)")
+    if guard == "ntap" and not (ring - geometry.region("NWell")).is_empty():
+        problems.append("part of it lies outside the n well")
     nets = set()
     for contact in contacts.each():
         nets.add(geometry.port("Metal1", *_centre(contact.bbox(), dbu)))
-    if nets != {sub}:
-        problems.append(f"its contacts are on {', '.join(sorted(nets)) or 'nothing'}, not {sub}")
+    if nets != {net}:
+        problems.append(f"its contacts are on {', '.join(sorted(nets)) or 'nothing'}, not {net}")
     box = ring.bbox()
     where = f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
     if problems:
         report.miss("ring", f"the guard ring at {where}: " + "; ".join(problems))
     else:
-        report.say(f"ring: closed p+ loop at {where}, contacts and Metal1 all round, on {sub}")
+        kind = "p+" if guard == "ptap" else "n+"
+        report.say(f"ring: closed {kind} loop at {where}, contacts and Metal1 all round, on {net}")
 
 
 def check(path, dummies, guard="ptap"):
@@ -267,18 +312,27 @@ def check(path, dummies, guard="ptap"):
     report.say(f"levelwake.check: {path} (top cell {top.name})")
     geometry = Geometry(layout, top)
     report.say("ports: " + " ".join(sorted(geometry.ports)))
-    if "sub" not in geometry.ports:
-        raise LevelwakeError("the top cell has no sub port label")
+    if guard not in ("ptap", "ntap"):
+        raise LevelwakeError(f"guard must be 'ptap' or 'ntap', not {guard!r}")
     step = rule("grid")
 
-    devices = find_npn(geometry)
-    if not devices:
-        raise LevelwakeError("no npn13G2 device found (no TRANS region with an emitter window)")
-    assign_groups(devices, "sub")
+    # Dummies tie to sub in an HBT array and to s in a mirror, whose ring is its body b
+    npn, mos = find_npn(geometry), find_mos(geometry)
+    if npn and mos:
+        raise LevelwakeError(f"found {len(npn)} npn13G2 and {len(mos)} MOS units; an array holds one kind")
+    if not npn and not mos:
+        raise LevelwakeError("no device found: no npn13G2 (TRANS with an emitter window) and no MOS channel")
+    devices = npn or mos
+    tie, ring_net = ("sub", "sub") if npn else ("s", "b")
+    for port in sorted({tie, ring_net}):
+        if port not in geometry.ports:
+            raise LevelwakeError(f"the top cell has no {port} port label")
+    assign_groups(devices, tie)
     counts = {}
     for device in devices:
         counts[device.group] = counts.get(device.group, 0) + 1
-    report.say(f"devices: {len(devices)} npn13G2 (" + ", ".join(f"{g} {n}" for g, n in sorted(counts.items())) + ")")
+    kind = "npn13G2" if npn else "MOS"
+    report.say(f"devices: {len(devices)} {kind} (" + ", ".join(f"{g} {n}" for g, n in sorted(counts.items())) + ")")
     for device in devices:
         if device.group == "unassigned":
             wiring = ", ".join(f"{name} on {net}" for name, net in device.terminals.items())
@@ -286,7 +340,6 @@ def check(path, dummies, guard="ptap"):
 
     check_centroids(report, devices, step)
     check_dummies(report, devices, dummies)
-    if guard:
-        check_ring(report, geometry, devices, "sub")
+    check_ring(report, geometry, devices, ring_net, guard)
     report.say("FAIL: " + ", ".join(sorted({item for item, _ in report.misses})) if report.misses else "PASS")
     return report

@@ -73,6 +73,14 @@ def _tech_params(root):
         raise LevelwakeError(f"cannot read the kit's rules from {path}: {error}") from None
 
 
+def tech_value(name):
+    """A raw entry of the kit's PCell technology table, such as tech_value('nmos_minW')."""
+    params = _tech_params(str(klayout_path()))
+    if name not in params:
+        raise LevelwakeError(f"the kit's technology table has no {name}")
+    return params[name]
+
+
 def rule(name):
     """A design rule value in um, such as rule('M1_b') or rule('grid')."""
     params = _tech_params(str(klayout_path()))

@@ -24,6 +24,7 @@ class Device:
     extent: Box
     pins: dict
     shapes: dict
+    strips: tuple = ()
 
     def shape_at(self, name, x, y, purpose="drawing"):
         for polygon in self.shapes.get((name, purpose), []):
@@ -40,24 +41,41 @@ class Device:
                    max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
 
-def read_device(gds_path, cell_name, pin_layers):
-    """Load a device cell and find its pin boxes from the kit's TEXT labels."""
+LAYERS = (("Activ", ("drawing",)), ("GatPoly", ("drawing",)), ("Metal1", ("drawing", "pin")),
+          ("Metal2", ("drawing", "pin")), ("TRANS", ("drawing",)), ("pSD", ("drawing",)), ("NWell", ("drawing",)))
+
+
+def _load(gds_path, cell_name):
     library = gdstk.read_gds(str(gds_path))
     cells = [cell for cell in library.cells if cell.name == cell_name]
     if not cells:
         raise LevelwakeError(f"{gds_path} holds no cell {cell_name}")
     cell = cells[0]
-
-    shapes = {}
     by_number = {}
-    for name, purposes in (("Activ", ("drawing",)), ("Metal1", ("drawing", "pin")),
-                           ("Metal2", ("drawing", "pin")), ("TRANS", ("drawing",)), ("pSD", ("drawing",))):
+    for name, purposes in LAYERS:
         for purpose in purposes:
             by_number[layer(name, purpose)] = (name, purpose)
+    shapes = {}
     for polygon in cell.polygons:
         key = by_number.get((polygon.layer, polygon.datatype))
         if key:
             shapes.setdefault(key, []).append(polygon)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return cell, shapes, Box(_nm(x0), _nm(y0), _nm(x1), _nm(y1))
+
+
+def read_mos(gds_path, cell_name):
+    """Load a one-finger MOS cell; its Metal1 strips, left to right, are source and drain."""
+    cell, shapes, extent = _load(gds_path, cell_name)
+    strips = sorted({(b.x0, b.y0, b.x1, b.y1) for b in map(_box, shapes.get(("Metal1", "drawing"), []))})
+    if len(strips) != 2:
+        raise LevelwakeError(f"device {cell_name} has {len(strips)} Metal1 strips, not a source and a drain")
+    return Device(cell, extent, {}, shapes, tuple(Box(*strip) for strip in strips))
+
+
+def read_device(gds_path, cell_name, pin_layers):
+    """Load a device cell and find its pin boxes from the kit's TEXT labels."""
+    cell, shapes, extent = _load(gds_path, cell_name)
 
     # Pins from the PCell's own text labels
     text_layer = layer("TEXT")
@@ -71,5 +89,4 @@ def read_device(gds_path, cell_name, pin_layers):
     if missing:
         raise LevelwakeError(f"device {cell_name} has no pin {', '.join(missing)}")
 
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return Device(cell, Box(_nm(x0), _nm(y0), _nm(x1), _nm(y1)), pins, shapes)
+    return Device(cell, extent, pins, shapes)

@@ -10,7 +10,7 @@ from levelwake import LevelwakeError
 from levelwake.kit import pcell_source, require_model, rule
 from levelwake.kit.pcell import PcellRunner
 from levelwake.prim.device import read_device
-from levelwake.prim.layout import Box, Cell, Drawing, ring_boxes, subtract
+from levelwake.prim.layout import Box, Cell, Drawing, contact_ring, ring_boxes, subtract, trunk
 
 MODELS = ("npn13G2",)
 GUARDS = ("ptap",)
@@ -22,8 +22,6 @@ GUARD_GAP = 800
 RING_WIDTH = 500
 TRACK_WIDTH = 300
 TRUNK_PITCH = 700
-CONTACT_PITCH = 360
-CONTACT_INSET = 100
 
 # A single-row trunk still needs the kit's minimum metal area
 TRUNK_REACH = 500
@@ -133,7 +131,6 @@ def _ring(device):
 
 def _draw(drawing, device, rows, dummies):
     via = round(rule("V1_a") * 1000)
-    contact = round(rule("Cnt_a") * 1000)
     metal_gap = round(rule("Mn_e") * 1000)
     ring_outer, ring_inner = _ring(device)
     trans = device.bbox("TRANS")
@@ -161,11 +158,11 @@ def _draw(drawing, device, rows, dummies):
     guard_outer = guard_inner.grown(RING_WIDTH)
     for side in ring_boxes(guard_outer, RING_WIDTH):
         drawing.rect("Activ", side)
-    _contacts(drawing, guard_outer, contact)
+    contact_ring(drawing, guard_outer, RING_WIDTH)
 
     # Contacts on each unit's own ring, then one Metal1 sheet for sub
     for _, x, y in units:
-        _contacts(drawing, ring_outer.moved(x, y), contact)
+        contact_ring(drawing, ring_outer.moved(x, y), RING_WIDTH)
     holes = [ring_inner.moved(x, y) for _, x, y in units]
     drawing.polygons("Metal1", subtract(guard_outer, holes))
     drawing.polygons("pSD", subtract(guard_outer.grown(200), [trans.moved(x, y) for _, x, y in units]))
@@ -192,11 +189,7 @@ def _draw(drawing, device, rows, dummies):
             for track_y in track_ys:
                 drawing.rect("Metal4", Box(span[0], track_y - half, span[1], track_y + half))
                 drawing.via("Via4", trunk_x, track_y, via)
-            reach = max(half, TRUNK_REACH)
-            trunk = Box(trunk_x - half, min(track_ys) - reach, trunk_x + half, max(track_ys) + reach)
-            drawing.rect("Metal5", trunk)
-            drawing.label("Metal5", net, trunk)
-            ports[net] = trunk
+            ports[net] = trunk(drawing, "Metal5", trunk_x, track_ys, TRACK_WIDTH, TRUNK_REACH, net)
 
     sub_pin = Box(guard_outer.x0 + 1000, guard_outer.y0, guard_outer.x1 - 1000, guard_outer.y0 + RING_WIDTH)
     drawing.label("Metal1", "sub", sub_pin)
@@ -205,17 +198,6 @@ def _draw(drawing, device, rows, dummies):
     return {"units": {letter: sum(1 for unit in units if unit[0] == letter) for letter in "ABD"},
             "pitch_nm": (pitch_x, pitch_y), "width_um": (right - left) / 1000,
             "height_um": (guard_outer.y1 - guard_outer.y0 + 400) / 1000}
-
-
-def _contacts(drawing, outer, size):
-    # Start the side rows one contact space past the corner contacts of the top and bottom rows
-    corner = RING_WIDTH // 2 + size // 2 + CONTACT_PITCH - size
-    for index, side in enumerate(ring_boxes(outer, RING_WIDTH)):
-        if index < 2:
-            side = Box(side.x0 + CONTACT_INSET, side.y0, side.x1 - CONTACT_INSET, side.y1)
-        else:
-            side = Box(side.x0, outer.y0 + corner, side.x1, outer.y1 - corner)
-        drawing.contacts_along(side, size, CONTACT_PITCH, round(rule("Cnt_b") * 1000))
 
 
 def _tie_dummy(drawing, device, hole, emitter_metal1, x, y):

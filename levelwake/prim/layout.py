@@ -140,6 +140,35 @@ class Drawing:
                 self.rect("Cont", Box(cx - size // 2, position, cx - size // 2 + size, position + size))
 
 
+CONTACT_PITCH = 360
+CONTACT_INSET = 100
+
+
+def contact_ring(drawing, outer, width):
+    """Contacts all round a rectangular ring of diffusion."""
+    size = round(rule("Cnt_a") * 1000)
+    space = round(rule("Cnt_b") * 1000)
+
+    # Start the side rows one contact space past the corner contacts of the top and bottom rows
+    corner = width // 2 + size // 2 + CONTACT_PITCH - size
+    for index, side in enumerate(ring_boxes(outer, width)):
+        if index < 2:
+            side = Box(side.x0 + CONTACT_INSET, side.y0, side.x1 - CONTACT_INSET, side.y1)
+        else:
+            side = Box(side.x0, outer.y0 + corner, side.x1, outer.y1 - corner)
+        drawing.contacts_along(side, size, CONTACT_PITCH, space)
+
+
+def trunk(drawing, metal, x, ys, width, reach, net):
+    """A vertical trunk through a set of track heights, labelled as a port."""
+    half = width // 2
+    reach = max(half, reach)
+    box = Box(x - half, min(ys) - reach, x + half, max(ys) + reach)
+    drawing.rect(metal, box)
+    drawing.label(metal, net, box)
+    return box
+
+
 def ring_boxes(outer, width):
     """The four sides of a rectangular ring, bottom and top running the full width."""
     return [Box(outer.x0, outer.y0, outer.x1, outer.y0 + width),

@@ -1,6 +1,6 @@
 # levelwake
 
-levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. The npn13G2 pair `hbt_pair` is built. The current mirror (`mirror`), the capacitor array (`cap_array`) and the resistor array (`res_array`) will follow.
+levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. The npn13G2 pair `hbt_pair` and the MOS current mirror `mirror` are built. The capacitor array (`cap_array`) and the resistor array (`res_array`) will follow.
 
 The library will be proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven detector and its replica are matched arrays of npn13G2 emitter followers, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block is not built yet.
 
@@ -46,9 +46,10 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell, runs the matching check and runs `signoff run signoff/prim.toml`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml` and then `make compare`. |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
-| `make test` | Runs pytest, then the same build and sign-off. |
+| `make test` | Runs pytest, then the same build and sign-off, then `make compare`. |
+| `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with the hand value. |
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
 | `make pex` | The same with `--only pex`. |
@@ -110,9 +111,42 @@ Every bad argument raises `levelwake.LevelwakeError` before anything is run or w
 
 A missing `PDK_ROOT`, a kit folder that is not there and a missing KLayout raise the same error.
 
+## Using mirror
+
+```python
+from levelwake.prim import mirror
+
+cell = mirror("sg13_lv_pmos", "1u", "4u", ratio="1:1:2", centroid=True, guard="ntap", name="load")
+cell.write("build/load.gds")
+```
+
+A mirror is built from one unit device (one PCell with `ng = 1`, of width `w` and length `l`) for each step of the ratio, so the ratio `1:1:2` asks for one, one and two units in the branches `d0`, `d1` and `d2`. With `centroid=True` the branches share one centroid. Where every term is even, or only one is odd, one row that reads the same from both ends keeps the counts (`2:2` gives `ABBA`, and `1:2` gives `BAB`). Otherwise every term is doubled and placed in two rows, the second the first turned through 180 degrees, so `1:1:2` becomes 2, 2 and 4 units as `ABCC/CCBA`. `cell.info["rows"]` and `cell.info["doubled"]` tell you which was chosen. With `centroid=False` the units stand in one row in branch order.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `model` | none | `"sg13_lv_pmos"` or `"sg13_lv_nmos"`. |
+| `w`, `l` | none | Width and length of a unit, as a string with its unit (`"1u"`, `"500n"`), on the 5 nm grid and within the kit's range (0.15 um to 10 um wide, 0.13 um to 10 um long). |
+| `ratio` | `"1:1:2"` | Units of each branch, whole numbers from 1 joined by `:`, at most eight terms. |
+| `centroid` | `True` | Common centroid, doubling where needed. |
+| `guard` | `"ntap"` | `"ntap"` around PMOS, whose body is the n well, and `"ptap"` around NMOS. |
+
+| Port | Layer | Connects |
+|---|---|---|
+| `d0` | Metal4 | drains of the first branch, meant to be tied to `g` as the diode |
+| `d1`, `d2`, ... | Metal4 | drains of the other branches |
+| `g` | Metal4 | every gate |
+| `s` | Metal4 | every source, and the drain, gate and source of each dummy |
+| `b` | Metal1 | the tap ring (the n well of a PMOS mirror, the substrate of an NMOS one) |
+
+Every unit has the same orientation, with its source on the left. The PCell draws neither a gate contact nor a well tap, so the gate is extended above the channel to a contact and a Metal1 pad, and a contacted ring of n+ diffusion in one n well (PMOS) or of p+ diffusion (NMOS) surrounds the array. Each row has one dummy at each end. The gates run on a Metal2 track above each row, and the sources and each branch's drains on Metal3 tracks below it. The tracks end on Metal4 trunks outside the ring, `g` and `s` on the left and the drains on the right. The subcircuit holds one instance a unit, never `m=`.
+
+A bad model, length, ratio or guard raises `levelwake.LevelwakeError` before anything is written.
+
+The bench `benches/mirror_ratio.sp` feeds 30 nA into the diode branch of the extracted `mirror_p112`, holds `d1` and `d2` at the diode's voltage, and prints `d1_d0` and `d2_d0`. The rows `mirror_ratio_d1` (0.98 to 1.02) and `mirror_ratio_d2` (1.96 to 2.04) in `signoff/prim.toml` hold them at every corner. `make compare` runs the bench at the typical corner on the extracted netlist and on the schematic, and requires the two to agree within 1 % and each ratio to lie within 5 % of its unit count.
+
 ## Matching check
 
-The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. A unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and a unit with every terminal on `sub` is a dummy.
+The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows, and every MOS unit as a piece of gate poly over diffusion. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. An npn13G2 unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and one with every terminal on `sub` is a dummy. A MOS unit whose gate reaches `g` and whose two diffusions reach `s` and `dN` belongs to branch N (reported as A, B, C for `d0`, `d1`, `d2`), and one with every terminal on `s` is a dummy.
 
 The check then requires the following.
 
@@ -120,27 +154,29 @@ The check then requires the following.
 |---|---|
 | `centroid` | The centroids of the groups coincide within one grid step (5 nm) in x and in y. |
 | `dummy` | Every row has exactly the requested number of tied dummies at each end, and none inside. |
-| `ring` | A closed loop of p+ diffusion surrounds every unit. Its contacts, each grown by the kit's contact space (0.18 um), still form a closed loop, so no gap between contacts exceeds 0.36 um. Its Metal1 runs all round and it is on `sub`. |
+| `ring` | A closed loop of diffusion surrounds every unit, p+ (inside pSD) for a ptap ring and n+ inside the n well for an ntap ring. Its contacts, each grown by the kit's contact space (0.18 um), still form a closed loop, so no gap between contacts exceeds 0.36 um. Its Metal1 runs all round, and it is on `sub` (HBT arrays) or `b` (mirrors). |
 | `device` | Every unit belongs to a group or is a dummy. |
 
 ```
-python -m levelwake.check build/prim/hbt_abba.gds --dummies 1
+python -m levelwake.check build/prim/hbt_abba.gds --dummies 1 --guard ptap
 ```
 
-The check prints the ports, the groups with their counts and centroids, each row's dummies and the ring as it goes. Its last line is `PASS` or `FAIL:` with the items that missed, and each miss is a line that begins with `MISS` and names its item. The exit status is 0 on a pass and 1 on any miss or on input it cannot read (a missing, empty or non-GDS file, a layout with no port label or no `sub` label, a label on no metal). Without `--dummies` it takes the count from the demo call of the same name in `levelwake/demos.py`. `make check` runs it on every demo cell, and `make` and `make test` run it before the sign-off.
+The check prints the ports, the groups with their counts and centroids, each row's dummies and the ring as it goes. Its last line is `PASS` or `FAIL:` with the items that missed, and each miss is a line that begins with `MISS` and names its item. The exit status is 0 on a pass and 1 on any miss or on input it cannot read (a missing, empty or non-GDS file, a layout with no port label or no `sub` label, a label on no metal). Without `--dummies` and `--guard` it takes both from the demo call of the same name in `levelwake/demos.py`. `make check` runs it on every demo cell, and `make` and `make test` run it before the sign-off.
 
 Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a patch (`tests/faults/abba_swapped.patch`) that swaps the first A and B units of the first row in the layout after the pattern passed its own centroid test, so the SPICE netlist and LVS are unchanged, and the check must report `MISS centroid`. `guard_deleted` is a build step (`tests/faults/guard_deleted.py`) that deletes the guard ring's diffusion from the built `hbt_abba.gds`, and the check must report `MISS ring`. `signoff run` plants each fault in a copy of the project and passes the `faults` check only when both are caught.
 
 ## Demo cells
 
-`signoff/prim.toml` lists two demo cells, and `levelwake/demos.py` gives the call that builds each of them.
+`signoff/prim.toml` lists four demo cells, and `levelwake/demos.py` gives the call that builds each of them.
 
 | Cell | Call | Units | Dummies | Area (um2) | LVS |
 |---|---|---|---|---|---|
 | `hbt_abba` | `hbt_pair("npn13G2", pattern="ABBA", dummies=1, guard="ptap", nx=1)` | 4 | 2 | 472.88 | 6 devices, 7 ports |
 | `hbt_abba2` | `hbt_pair("npn13G2", pattern="ABBAABBA/BAABBAAB", dummies=1)` | 16 | 4 | 1327.7 | 20 devices, 7 ports |
+| `mirror_p112` | `mirror("sg13_lv_pmos", "1u", "4u", ratio="1:1:2", centroid=True, guard="ntap")` | 8 | 4 | 522.3 | 12 devices, 6 ports |
+| `mirror_n114` | `mirror("sg13_lv_nmos", "1u", "4u", ratio="1:1:4", centroid=True, guard="ptap")` | 12 | 4 | 639.86 | 16 devices, 6 ports |
 
-The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`hbt_abba.area_um2` and `hbt_abba2.area_um2`). In that run both cells had no DRC violation, matched in LVS and passed extraction. `hbt_abba` is the client's call exactly as written.
+The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`CELL.area_um2`). That run ended in SIGNOFF PASS, with every cell clean in DRC, matched in LVS and extracted, and the mirror bench met at every corner. `hbt_abba` and `mirror_p112` are the client's calls exactly as written.
 
 ## Kit facts
 
@@ -152,9 +188,9 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 
 | Folder | Contents | State |
 |---|---|---|
-| `levelwake/prim` | primitives and their shared placement, routing and ring code | `hbt_pair` only |
+| `levelwake/prim` | primitives and their shared placement, routing and ring code | `hbt_pair` and `mirror` |
 | `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
-| `levelwake/check` | the matching check | npn13G2 arrays |
+| `levelwake/check` | the matching check | npn13G2 and MOS arrays |
 | `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | empty |
 | `levelwake/blocks` | floorplan and routing of `wur` | empty |
 | `schematics` | xschem schematics and symbols | empty |
