@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PRIM_CELLS := hbt_abba hbt_abba2 mirror_p112 mirror_n114
+PRIM_CELLS := hbt_abba hbt_abba2 mirror_p112 mirror_n114 cap_44 res_abba8 cap_cc
 SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 
 # Run the sources of this tree, also in a copy that signoff makes for a fault
@@ -34,9 +34,12 @@ check: layouts
 signoff: layouts check
 	signoff run signoff/prim.toml
 
-# Second simulation of each primitive bench: schematic and hand value at the typical corner
+# Second simulation of each primitive bench: schematic and hand value at the typical corner.
+# The capacitor array carries about 0.2 pF of routing against 4 pF, so its hand value gets 10 %.
 compare: layouts
-	$(PY) -m levelwake.compare signoff/prim.toml mirror --expect d1_d0=1 --expect d2_d0=2
+	$(PY) -m levelwake.compare signoff/prim.toml mirror --hand mirror_p112
+	$(PY) -m levelwake.compare signoff/prim.toml res --hand res_abba8
+	$(PY) -m levelwake.compare signoff/prim.toml cap --hand cap_cc --hand-tolerance 0.1 --tolerance 0.1
 
 drc lvs pex: layouts
 	signoff run signoff/prim.toml --only $@

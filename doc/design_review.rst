@@ -44,7 +44,7 @@ First review
      - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
      - serious
      - Tests that run each client call exactly as written, and the matching check on each demo cell.
-     - Exists for ``hbt_pair`` and ``mirror``. ``tests/test_hbt_pair.py`` and ``tests/test_mirror.py`` run the calls exactly as written, and the demo cells ``hbt_abba`` and ``mirror_p112`` are those calls, with ``mirror_p112`` doubled to 2, 2 and 4 units as ``ABCC/CCBA``. ``signoff run signoff/prim.toml`` ended in SIGNOFF PASS on both, with DRC, LVS and extraction. The matching check (``make check``, ``python -m levelwake.check``) proves the centroids, dummies and guard ring of every demo cell from its GDS, and the faults ``abba_swapped`` and ``guard_deleted`` in ``signoff/prim.toml`` must fail it. Not built yet for ``cap_array`` and ``res_array``.
+     - Exists. ``tests/test_hbt_pair.py``, ``tests/test_mirror.py``, ``tests/test_cap_array.py`` and ``tests/test_res_array.py`` run the four client calls exactly as written, and the demo cells ``hbt_abba``, ``mirror_p112``, ``cap_44`` and ``res_abba8`` are those calls, with ``mirror_p112`` doubled to 2, 2 and 4 units as ``ABCC/CCBA``. ``signoff run signoff/prim.toml`` ended in SIGNOFF PASS on every demo cell, with DRC, LVS, extraction and the mirror, resistor and capacitor benches at every corner. The matching check (``make check``, ``python -m levelwake.check``) proves the centroids, dummies and guard ring of every demo cell from its GDS, and the faults ``abba_swapped`` and ``guard_deleted`` in ``signoff/prim.toml`` must fail it.
    * - 7
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
@@ -59,7 +59,7 @@ First review
      - The area target was smaller than the sum of its largest parts.
      - minor
      - Spec rows ``core_width`` and ``core_height``. ``hbt_pair`` places Nx = 1 units at a 7.1 um column pitch.
-     - The 7.1 um pitch exists in ``hbt_pair``. The block layout is not built yet.
+     - The 7.1 um pitch exists in ``hbt_pair``. The demo cell ``cap_cc`` (two 4 pF capacitors of 16 cells each with a ring of 28 dummy cells) takes 21,362 um2 in ``signoff run signoff/prim.toml``, so the block cannot afford a dummy ring around Cc and Cc' and must stack them over the HBT array as the plan has it. The block layout is not built yet.
    * - 10
      - The CI time assumed that the benches run in parallel.
      - minor

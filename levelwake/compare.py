@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from levelwake import LevelwakeError
+from levelwake.hand import hand
 
 LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+)$")
@@ -76,6 +77,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--expect", action="append", default=[], metavar="FIGURE=VALUE",
                         help="a hand-calculated value of a figure")
+    parser.add_argument("--hand", metavar="DEMO", help="take the hand values from levelwake.hand for this demo cell")
     parser.add_argument("--tolerance", type=float, default=0.01, help="extracted against schematic, relative")
     parser.add_argument("--hand-tolerance", type=float, default=0.05, help="extracted against hand, relative")
     args = parser.parse_args(argv)
@@ -88,8 +90,10 @@ def main(argv=None):
                 expect[name] = float(value)
             except ValueError:
                 raise LevelwakeError(f"--expect needs FIGURE=VALUE, not {item!r}") from None
+        if args.hand:
+            expect.update(hand(args.hand))
         if not expect:
-            raise LevelwakeError("give at least one --expect FIGURE=VALUE")
+            raise LevelwakeError("give --hand DEMO or at least one --expect FIGURE=VALUE")
         extracted = simulate(args.config, args.bench, args.corner, schematic=False)
         schematic = simulate(args.config, args.bench, args.corner, schematic=True)
         lines, ok = compare(extracted, schematic, expect, args.tolerance, args.hand_tolerance)

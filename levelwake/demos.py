@@ -1,8 +1,8 @@
 """Demo cells of the primitive library, each a call as a client writes it."""
 
-from levelwake.prim import hbt_pair, mirror
+from levelwake.prim import cap_array, hbt_pair, mirror, res_array
 
-PRIMITIVES = {"hbt_pair": hbt_pair, "mirror": mirror}
+PRIMITIVES = {"hbt_pair": hbt_pair, "mirror": mirror, "cap_array": cap_array, "res_array": res_array}
 
 REQUESTS = {
     "hbt_abba": {"primitive": "hbt_pair", "model": "npn13G2", "pattern": "ABBA", "dummies": 1, "guard": "ptap",
@@ -13,6 +13,10 @@ REQUESTS = {
                     "centroid": True, "guard": "ntap"},
     "mirror_n114": {"primitive": "mirror", "model": "sg13_lv_nmos", "w": "1u", "l": "4u", "ratio": "1:1:4",
                     "centroid": True, "guard": "ptap"},
+    "cap_44": {"primitive": "cap_array", "model": "cap_cmim", "units": [4, 4], "centroid": True, "unit": "5u"},
+    "res_abba8": {"primitive": "res_array", "model": "rppd", "units": 8, "pattern": "ABBAABBA", "dummies": 2,
+                  "w": "1u", "l": "10u"},
+    "cap_cc": {"primitive": "cap_array", "model": "cap_cmim", "units": [16, 16], "centroid": True, "unit": "12.9u"},
 }
 
 

@@ -7,10 +7,14 @@ from pathlib import Path
 from levelwake import LevelwakeError
 from levelwake.check.matching import check
 from levelwake.demos import REQUESTS
+from levelwake.prim.cap_array import DUMMIES as CAP_DUMMIES, GUARD as CAP_GUARD
 from levelwake.prim.mirror import DUMMIES as MIRROR_DUMMIES
+from levelwake.prim.res_array import GUARD as RES_GUARD
 
-# Dummies at each row end of a primitive that has no dummies argument
-FIXED_DUMMIES = {"mirror": MIRROR_DUMMIES}
+# Dummies and guard of the primitives that take no such argument
+FIXED = {"mirror": {"dummies": MIRROR_DUMMIES},
+         "cap_array": {"dummies": CAP_DUMMIES, "guard": CAP_GUARD},
+         "res_array": {"guard": RES_GUARD}}
 
 
 def main(argv=None):
@@ -22,9 +26,9 @@ def main(argv=None):
 
     failed = 0
     for path in args.gds:
-        request = REQUESTS.get(Path(path).stem, {})
-        dummies = args.dummies if args.dummies is not None else request.get(
-            "dummies", FIXED_DUMMIES.get(request.get("primitive")))
+        request = dict(FIXED.get(REQUESTS.get(Path(path).stem, {}).get("primitive"), {}))
+        request.update(REQUESTS.get(Path(path).stem, {}))
+        dummies = args.dummies if args.dummies is not None else request.get("dummies")
         guard = args.guard or request.get("guard")
         if dummies is None or guard is None:
             print(f"levelwake.check: {path}: no requested dummy count or guard; give --dummies and --guard",

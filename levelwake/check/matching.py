@@ -74,11 +74,16 @@ class Geometry:
             self.netlist.connect(self.metal[lower], self.metal[upper])
 
         # Diffusion split by the gates, and gate poly, both reach Metal1 through contacts
-        poly = self.netlist.make_layer(self._index("GatPoly"), "poly")
+        # A resistor body is no conductor, so its two ends stay apart
+        gate_poly = self.netlist.make_layer(self._index("GatPoly"), "gate_poly")
+        body = self.netlist.make_layer(self._index("PolyRes"), "resistor_body")
+        poly = gate_poly - body
+        self.netlist.register(poly, "poly")
         contact = self.netlist.make_layer(self._index("Cont"), "contact")
-        diffusion = self.netlist.make_layer(self._index("Activ"), "activ") - poly
+        diffusion = self.netlist.make_layer(self._index("Activ"), "activ") - gate_poly
         self.netlist.register(diffusion, "diffusion")
-        self.metal["GatPoly"], self.metal["diffusion"] = poly, diffusion
+        self.metal["GatPoly"] = self.metal["poly"] = poly
+        self.metal["diffusion"] = diffusion
         for conductor in (poly, contact, diffusion):
             self.netlist.connect(conductor)
         for conductor in (poly, diffusion, self.metal["Metal1"]):
@@ -126,6 +131,11 @@ class Geometry:
         if net is None:
             return "(no metal)"
         return self.port_of.get(net, f"(net {net})")
+
+
+def _nets(value):
+    """A terminal's net, or its nets joined where the terminal has two ends."""
+    return " and ".join(sorted(set(value))) if isinstance(value, tuple) else value
 
 
 def _centre(box, dbu):
@@ -183,13 +193,80 @@ def find_mos(geometry):
     return devices
 
 
+def find_mim(geometry):
+    """Each MIM plate is one capacitor unit, its top plate on TopMetal1 and its bottom on Metal5."""
+    devices = []
+    for plate in geometry.region("MIM").each():
+        x, y = _centre(plate.bbox(), geometry.dbu)
+        terminals = {"top": geometry.port("TopMetal1", x, y), "bottom": geometry.port("Metal5", x, y)}
+        box = plate.bbox()
+        devices.append(Device("mim", x, y, terminals, box.bottom * geometry.dbu, box.top * geometry.dbu))
+    return devices
+
+
+def find_bars(geometry):
+    """Each resistor body (PolyRes) is one unit, with the nets of the poly at its two ends."""
+    dbu = geometry.dbu
+    bodies = geometry.region("PolyRes")
+    ends = (geometry.region("GatPoly") - bodies).merged()
+    devices = []
+    for body in bodies.each():
+        x, y = _centre(body.bbox(), dbu)
+        nets = []
+        for end in ends.interacting(kdb.Region(body)).each():
+            point = end.bbox().center()
+            nets.append(geometry.port("poly", point.x * dbu, point.y * dbu))
+        box = body.bbox()
+        devices.append(Device("bar", x, y, {"ends": tuple(sorted(nets))}, box.bottom * dbu, box.top * dbu))
+    return devices
+
+
+def _group_chains(devices, tie):
+    """Units joined in series through unlabelled nets form one resistor; its two ports name its group."""
+    parent = list(range(len(devices)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    by_net = {}
+    for index, device in enumerate(devices):
+        for net in device.terminals["ends"]:
+            if net.startswith("("):
+                by_net.setdefault(net, []).append(index)
+    for members in by_net.values():
+        for other in members[1:]:
+            parent[root(other)] = root(members[0])
+    ports = {}
+    for index, device in enumerate(devices):
+        ports.setdefault(root(index), set()).update(net for net in device.terminals["ends"] if not net.startswith("("))
+    for index, device in enumerate(devices):
+        ends = device.terminals["ends"]
+        found = sorted(ports[root(index)])
+        if len(ends) == 2 and set(ends) == {tie}:
+            device.group = "dummy"
+        elif len(ends) == 2 and len(found) == 2 and found[0][:-1] == found[1][:-1] and \
+                [name[-1] for name in found] == ["1", "2"] and found[0][:-1] in "abcdefgh":
+            device.group = found[0][:-1].upper()
+        else:
+            device.group = "unassigned"
+
+
 def assign_groups(devices, tie):
     """Group of each unit from the ports its terminals reach."""
     for device in devices:
         nets = device.terminals
+        if device.kind == "bar":
+            continue
         flat = set(nets["sd"]) | {nets["g"]} if device.kind == "mos" else set(nets.values())
         if flat == {tie}:
             device.group = "dummy"
+        elif device.kind == "mim":
+            top, bottom = nets["top"], nets["bottom"]
+            same = len(top) == 2 and top[:1] == bottom[:1] and top[1:] == "1" and bottom[1:] == "2"
+            device.group = top[0].upper() if same and top[0] in "abcdefgh" else "unassigned"
         elif device.kind == "mos":
             drains = [net for net in nets["sd"] if net != "s"]
             ok = nets["g"] == "g" and len(nets["sd"]) == 2 and "s" in nets["sd"] and len(drains) == 1
@@ -198,6 +275,9 @@ def assign_groups(devices, tie):
         else:
             suffixes = {net[1:] if net[:1] == terminal else None for terminal, net in nets.items()}
             device.group = suffixes.pop().upper() if len(suffixes) == 1 and None not in suffixes else "unassigned"
+    bars = [device for device in devices if device.kind == "bar"]
+    if bars:
+        _group_chains(bars, tie)
 
 
 def rows_of(devices):
@@ -234,24 +314,36 @@ def check_centroids(report, devices, step):
             report.say(f"centroid: {group} on {first} within ({dx:+.4f}, {dy:+.4f}) um")
 
 
-def check_dummies(report, devices, dummies):
-    for index, row in enumerate(rows_of(devices)):
+def check_dummies(report, devices, dummies, tie, ring=False):
+    """Tied dummies at both ends of every row, and with ring=True also the whole first and last rows."""
+    rows = rows_of(devices)
+    for index, row in enumerate(rows):
         label = f"row {index} (y = {row[0].y:.3f} um)"
-        if len(row) < 2 * dummies + 2:
+        outer = ring and (index < dummies or index >= len(rows) - dummies)
+        if outer:
+            ends, inner = [("whole", row)], []
+        elif len(row) < 2 * dummies + 1:
             report.miss("dummy", f"{label} has {len(row)} devices, too few for {dummies} dummies at each end")
             continue
-        for end, members in (("left", row[:dummies]), ("right", row[len(row) - dummies:])):
+        else:
+            ends = [("left", row[:dummies]), ("right", row[len(row) - dummies:])]
+            inner = row[dummies:len(row) - dummies]
+        before = len(report.misses)
+        for end, members in ends:
             for device in members:
                 if device.group != "dummy":
-                    untied = [f"{name} on {net}" for name, net in device.terminals.items() if net != "sub"]
-                    report.miss("dummy", f"{label}, {end} end: the device at ({device.x:.3f}, {device.y:.3f}) um "
+                    untied = [f"{name} on {_nets(net)}" for name, net in device.terminals.items()
+                              if _nets(net) != tie]
+                    report.miss("dummy", f"{label}, {end}: the device at ({device.x:.3f}, {device.y:.3f}) um "
                                          f"is no tied dummy ({', '.join(untied)})")
-        inner = row[dummies:len(row) - dummies]
         extra = [device for device in inner if device.group == "dummy"]
         if extra:
             report.miss("dummy", f"{label} has {len(extra)} tied device(s) inside the row, not only at its ends")
-        if not any(miss[1].startswith(label) for miss in report.misses):
-            report.say(f"dummy: {label} has {dummies} tied dummy at each end and {len(inner)} units")
+        if len(report.misses) == before:
+            if outer:
+                report.say(f"dummy: {label} is a dummy row of {len(row)}, every one tied")
+            else:
+                report.say(f"dummy: {label} has {dummies} tied dummy at each end and {len(inner)} units")
 
 
 def _loop_around(region, devices_region):
@@ -317,13 +409,18 @@ def check(path, dummies, guard="ptap"):
     step = rule("grid")
 
     # Dummies tie to sub in an HBT array and to s in a mirror, whose ring is its body b
-    npn, mos = find_npn(geometry), find_mos(geometry)
-    if npn and mos:
-        raise LevelwakeError(f"found {len(npn)} npn13G2 and {len(mos)} MOS units; an array holds one kind")
-    if not npn and not mos:
-        raise LevelwakeError("no device found: no npn13G2 (TRANS with an emitter window) and no MOS channel")
-    devices = npn or mos
-    tie, ring_net = ("sub", "sub") if npn else ("s", "b")
+    found = {"npn13G2": find_npn(geometry), "MOS": find_mos(geometry), "MIM": find_mim(geometry),
+             "resistor": find_bars(geometry)}
+    kinds = [kind for kind, units in found.items() if units]
+    if len(kinds) > 1:
+        raise LevelwakeError("found " + " and ".join(f"{len(found[kind])} {kind}" for kind in kinds)
+                             + " units; an array holds one kind")
+    if not kinds:
+        raise LevelwakeError("no device found: no npn13G2 (TRANS with an emitter window), no MOS channel, "
+                             "no MIM plate and no resistor body")
+    kind = kinds[0]
+    devices = found[kind]
+    tie, ring_net = ("s", "b") if kind == "MOS" else ("sub", "sub")
     for port in sorted({tie, ring_net}):
         if port not in geometry.ports:
             raise LevelwakeError(f"the top cell has no {port} port label")
@@ -331,15 +428,14 @@ def check(path, dummies, guard="ptap"):
     counts = {}
     for device in devices:
         counts[device.group] = counts.get(device.group, 0) + 1
-    kind = "npn13G2" if npn else "MOS"
     report.say(f"devices: {len(devices)} {kind} (" + ", ".join(f"{g} {n}" for g, n in sorted(counts.items())) + ")")
     for device in devices:
         if device.group == "unassigned":
-            wiring = ", ".join(f"{name} on {net}" for name, net in device.terminals.items())
+            wiring = ", ".join(f"{name} on {_nets(net)}" for name, net in device.terminals.items())
             report.miss("device", f"the device at ({device.x:.3f}, {device.y:.3f}) um belongs to no group ({wiring})")
 
     check_centroids(report, devices, step)
-    check_dummies(report, devices, dummies)
+    check_dummies(report, devices, dummies, tie, ring=kind == "MIM")
     check_ring(report, geometry, devices, ring_net, guard)
     report.say("FAIL: " + ", ".join(sorted({item for item, _ in report.misses})) if report.misses else "PASS")
     return report

@@ -42,7 +42,8 @@ class Device:
 
 
 LAYERS = (("Activ", ("drawing",)), ("GatPoly", ("drawing",)), ("Metal1", ("drawing", "pin")),
-          ("Metal2", ("drawing", "pin")), ("TRANS", ("drawing",)), ("pSD", ("drawing",)), ("NWell", ("drawing",)))
+          ("Metal2", ("drawing", "pin")), ("TRANS", ("drawing",)), ("pSD", ("drawing",)), ("NWell", ("drawing",)),
+          ("MIM", ("drawing",)), ("Metal5", ("drawing",)), ("TopMetal1", ("drawing",)))
 
 
 def _load(gds_path, cell_name):
@@ -71,6 +72,24 @@ def read_mos(gds_path, cell_name):
     if len(strips) != 2:
         raise LevelwakeError(f"device {cell_name} has {len(strips)} Metal1 strips, not a source and a drain")
     return Device(cell, extent, {}, shapes, tuple(Box(*strip) for strip in strips))
+
+
+def read_mim(gds_path, cell_name):
+    """Load a MIM cell: its MIM, Metal5 bottom plate and TopMetal1 top plate."""
+    cell, shapes, extent = _load(gds_path, cell_name)
+    for name in ("MIM", "Metal5", "TopMetal1"):
+        if len(shapes.get((name, "drawing"), [])) != 1:
+            raise LevelwakeError(f"device {cell_name} has no single {name} plate")
+    return Device(cell, extent, {}, shapes)
+
+
+def read_bar(gds_path, cell_name):
+    """Load a straight resistor cell; its Metal1 heads, bottom then top."""
+    cell, shapes, extent = _load(gds_path, cell_name)
+    heads = sorted({(b.y0, b.x0, b.x1, b.y1) for b in map(_box, shapes.get(("Metal1", "drawing"), []))})
+    if len(heads) != 2:
+        raise LevelwakeError(f"device {cell_name} has {len(heads)} Metal1 heads, not two")
+    return Device(cell, extent, {}, shapes, tuple(Box(x0, y0, x1, y1) for y0, x0, x1, y1 in heads))
 
 
 def read_device(gds_path, cell_name, pin_layers):

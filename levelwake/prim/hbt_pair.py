@@ -1,7 +1,6 @@
 """Common-centroid pair of npn13G2 arrays."""
 
 import re
-from fractions import Fraction
 from pathlib import Path
 
 import gdstk
@@ -9,6 +8,7 @@ import gdstk
 from levelwake import LevelwakeError
 from levelwake.kit import pcell_source, require_model, rule
 from levelwake.kit.pcell import PcellRunner
+from levelwake.prim.args import centroids as exact_centroids, check_name
 from levelwake.prim.device import read_device
 from levelwake.prim.layout import Box, Cell, Drawing, contact_ring, ring_boxes, subtract, trunk
 
@@ -46,17 +46,12 @@ def parse_pattern(pattern):
     if len({len(row) for row in rows}) != 1:
         raise LevelwakeError(f"pattern {pattern!r} has rows of unequal length")
 
-    places = {"A": [], "B": []}
-    for row_index, row in enumerate(rows):
-        for column, letter in enumerate(row):
-            places[letter].append((column, row_index))
-    if len(places["A"]) != len(places["B"]):
-        raise LevelwakeError(f"pattern {pattern!r} has {len(places['A'])} A and {len(places['B'])} B units")
+    counts = {letter: pattern.count(letter) for letter in "AB"}
+    if counts["A"] != counts["B"]:
+        raise LevelwakeError(f"pattern {pattern!r} has {counts['A']} A and {counts['B']} B units")
 
     # Compare centroids exactly, in units of the pitch
-    centroids = {letter: (Fraction(sum(p[0] for p in spots), len(spots)),
-                          Fraction(sum(p[1] for p in spots), len(spots)))
-                 for letter, spots in places.items()}
+    centroids = exact_centroids(rows)
     if centroids["A"] != centroids["B"]:
         raise LevelwakeError(f"pattern {pattern!r} has no common centroid: A at "
                              f"{tuple(map(float, centroids['A']))}, B at {tuple(map(float, centroids['B']))} pitches")
@@ -99,8 +94,7 @@ def spice(name, rows, dummies, model, nx):
 def hbt_pair(model, pattern="ABBA", dummies=1, guard="ptap", nx=1, *, name="hbt_pair", run_dir=None):
     """Build a matched npn13G2 pair: one instance a unit, dummies at row ends, a ptap guard ring."""
     rows = check_arguments(model, pattern, dummies, guard, nx)
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-        raise LevelwakeError(f"cell name must be an identifier, not {name!r}")
+    check_name(name)
 
     runner = PcellRunner(run_dir or Path("build") / "run" / name)
     gds = runner.gds("npn13G2", {"Nx": str(nx), "le": "0.9u", "we": "0.07u"})

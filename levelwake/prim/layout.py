@@ -120,20 +120,20 @@ class Drawing:
         along_x = box.width >= box.height
         length = box.width if along_x else box.height
         count = max(1, -(-(length - size) // pitch) + 1)
-        while True:
-            step = (length - size) // (count - 1) if count > 1 else 0
-            step -= step % self.grid
-            if count == 1 or step >= size + space:
-                break
+
+        # Keep every step on the grid and at least a contact and its space apart
+        while count > 1 and (length - size) // (count - 1) < size + space + self.grid:
             count -= 1
-        used = (count - 1) * step + size
-        start = (box.x0 if along_x else box.y0) + (length - used) // 2
-        start -= start % self.grid
+        origin = box.x0 if along_x else box.y0
+        if count == 1:
+            positions = [origin + (length - size) // 2]
+        else:
+            positions = [origin + (index * (length - size)) // (count - 1) for index in range(count)]
         cx, cy = box.centre
         cx -= cx % self.grid
         cy -= cy % self.grid
-        for index in range(count):
-            position = start + index * step
+        for position in positions:
+            position -= position % self.grid
             if along_x:
                 self.rect("Cont", Box(position, cy - size // 2, position + size, cy - size // 2 + size))
             else:
@@ -157,6 +157,20 @@ def contact_ring(drawing, outer, width):
         else:
             side = Box(side.x0, outer.y0 + corner, side.x1, outer.y1 - corner)
         drawing.contacts_along(side, size, CONTACT_PITCH, space)
+
+
+def tap_ring(drawing, inner, width, kind):
+    """A contacted ring of p+ (ptap) or n+ in an n well (ntap) around a box; returns its outer box."""
+    outer = inner.grown(width)
+    for side in ring_boxes(outer, width):
+        drawing.rect("Activ", side)
+        drawing.rect("Metal1", side)
+    contact_ring(drawing, outer, width)
+    if kind == "ntap":
+        drawing.rect("NWell", outer.grown(400))
+    else:
+        drawing.polygons("pSD", subtract(outer.grown(200), [inner.grown(-200)]))
+    return outer
 
 
 def trunk(drawing, metal, x, ys, width, reach, net):

@@ -1,14 +1,14 @@
 """Common-centroid MOS current mirror."""
 
 import re
-from fractions import Fraction
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.kit import require_model, rule, tech_value
+from levelwake.kit import require_model, rule
+from levelwake.prim.args import centroids, check_name, kit_length, parse_length
 from levelwake.kit.pcell import PcellRunner
 from levelwake.prim.device import read_mos
-from levelwake.prim.layout import Box, Cell, Drawing, contact_ring, ring_boxes, subtract, trunk
+from levelwake.prim.layout import Box, Cell, Drawing, tap_ring, trunk
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 GUARDS = {"sg13_lv_nmos": "ptap", "sg13_lv_pmos": "ntap"}
@@ -23,20 +23,6 @@ TRACK_WIDTH = 300
 TRACK_PITCH = 600
 TRUNK_PITCH = 700
 TRUNK_REACH = 500
-
-
-def parse_length(value, name, minimum, maximum):
-    """A length such as '1u' or '500n', in nanometres."""
-    match = re.fullmatch(r"(\d+(?:\.\d+)?)([un])", value) if isinstance(value, str) else None
-    if not match:
-        raise LevelwakeError(f"{name} must be a length with its unit, such as '1u' or '500n', not {value!r}")
-    scale = 1000 if match.group(2) == "u" else 1
-    nanometres = Fraction(match.group(1)) * scale
-    if nanometres.denominator != 1 or nanometres % 5:
-        raise LevelwakeError(f"{name} = {value} is off the kit's 5 nm grid")
-    if not minimum <= nanometres <= maximum:
-        raise LevelwakeError(f"{name} = {value} is outside the kit's range of {minimum} nm to {maximum} nm")
-    return int(nanometres)
 
 
 def parse_ratio(ratio):
@@ -77,20 +63,11 @@ def arrange(terms, centroid):
     return [row, row[::-1]], True
 
 
-def centroids(rows):
-    places = {}
-    for row_index, row in enumerate(rows):
-        for column, letter in enumerate(row):
-            places.setdefault(letter, []).append((column, row_index))
-    return {letter: (Fraction(sum(p[0] for p in spots), len(spots)), Fraction(sum(p[1] for p in spots), len(spots)))
-            for letter, spots in places.items()}
-
-
 def check_arguments(model, w, l, ratio, centroid, guard):
     require_model(model, tuple(PCELLS))
     pcell = PCELLS[model]
-    width = parse_length(w, "w", _nm(tech_value(f"{pcell}_minW")), _nm(tech_value(f"{pcell}_maxW")))
-    length = parse_length(l, "l", _nm(tech_value(f"{pcell}_minL")), _nm(tech_value(f"{pcell}_maxL")))
+    width = parse_length(w, "w", kit_length(f"{pcell}_minW"), kit_length(f"{pcell}_maxW"))
+    length = parse_length(l, "l", kit_length(f"{pcell}_minL"), kit_length(f"{pcell}_maxL"))
     terms = parse_ratio(ratio)
     if not isinstance(centroid, bool):
         raise LevelwakeError(f"centroid must be True or False, not {centroid!r}")
@@ -98,10 +75,6 @@ def check_arguments(model, w, l, ratio, centroid, guard):
         raise LevelwakeError(f"guard must be {GUARDS[model]!r} around {model}, whose body is "
                              f"{'the n well' if GUARDS[model] == 'ntap' else 'the p substrate'}, not {guard!r}")
     return pcell, width, length, terms
-
-
-def _nm(text):
-    return parse_length(str(text).replace(" ", ""), "kit limit", 0, 10 ** 9)
 
 
 def spice(name, rows, model, w, l, ports):
@@ -122,8 +95,7 @@ def spice(name, rows, model, w, l, ports):
 def mirror(model, w, l, ratio="1:1:2", centroid=True, guard="ntap", *, name="mirror", run_dir=None):
     """Build a MOS mirror: one unit device a ratio step, common centroid, dummies and a tap ring."""
     pcell, width, length, terms = check_arguments(model, w, l, ratio, centroid, guard)
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-        raise LevelwakeError(f"cell name must be an identifier, not {name!r}")
+    check_name(name)
     rows, doubled = arrange(terms, centroid)
     if centroid and len(set(centroids(rows).values())) != 1:
         raise LevelwakeError(f"internal: rows {rows} have no common centroid")
@@ -199,16 +171,7 @@ def _draw(drawing, device, rows, branches, guard):
     extent = device.extent
     array = Box(min(extent.x0, pads["s"].x0), min(extent.y0, bottom),
                 last_x + max(extent.x1, pads["d"].x1), last_y + max(extent.y1, gate_poly.y1))
-    ring_inner = array.grown(GUARD_GAP)
-    ring_outer = ring_inner.grown(RING_WIDTH)
-    for side in ring_boxes(ring_outer, RING_WIDTH):
-        drawing.rect("Activ", side)
-        drawing.rect("Metal1", side)
-    contact_ring(drawing, ring_outer, RING_WIDTH)
-    if guard == "ntap":
-        drawing.rect("NWell", ring_outer.grown(400))
-    else:
-        drawing.polygons("pSD", subtract(ring_outer.grown(200), [ring_inner.grown(-200)]))
+    ring_outer = tap_ring(drawing, array.grown(GUARD_GAP), RING_WIDTH, guard)
 
     # Tracks along each row, trunks outside the ring
     ports = {}

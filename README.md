@@ -1,6 +1,6 @@
 # levelwake
 
-levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. The npn13G2 pair `hbt_pair` and the MOS current mirror `mirror` are built. The capacitor array (`cap_array`) and the resistor array (`res_array`) will follow.
+levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. All four are built: the npn13G2 pair `hbt_pair`, the MOS current mirror `mirror`, the MIM capacitor array `cap_array` and the poly resistor array `res_array`.
 
 The library will be proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven detector and its replica are matched arrays of npn13G2 emitter followers, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block is not built yet.
 
@@ -49,7 +49,7 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 | `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml` and then `make compare`. |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off, then `make compare`. |
-| `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with the hand value. |
+| `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's sheet values. |
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
 | `make pex` | The same with `--only pex`. |
@@ -144,9 +144,47 @@ A bad model, length, ratio or guard raises `levelwake.LevelwakeError` before any
 
 The bench `benches/mirror_ratio.sp` feeds 30 nA into the diode branch of the extracted `mirror_p112`, holds `d1` and `d2` at the diode's voltage, and prints `d1_d0` and `d2_d0`. The rows `mirror_ratio_d1` (0.98 to 1.02) and `mirror_ratio_d2` (1.96 to 2.04) in `signoff/prim.toml` hold them at every corner. `make compare` runs the bench at the typical corner on the extracted netlist and on the schematic, and requires the two to agree within 1 % and each ratio to lie within 5 % of its unit count.
 
+## Using cap_array
+
+```python
+from levelwake.prim import cap_array
+
+cell = cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u", name="coupling")
+```
+
+Each entry of `units` is one capacitor, made of that many square cap_cmim cells of side `unit` (10 um by default, from 1.14 um up to the kit's largest MIM of 75 um by 75 um). The cells stand on the most nearly square grid that holds them all. With `centroid=True` the grid is symmetric through its centre, which needs every count even, or one odd count on a grid with a centre cell, and any other set of counts raises an error. A ring of dummy cells one cell wide surrounds the grid, with both plates of each dummy on `sub`, and a contacted ptap ring (`sub`) surrounds the dummies.
+
+| Port | Layer | Connects |
+|---|---|---|
+| `a1`, `b1`, ... | Metal3 | top plates (TopMetal1) of the first, second, ... capacitor |
+| `a2`, `b2`, ... | Metal3 | bottom plates (Metal5) of the same capacitors |
+| `sub` | Metal1 | the ptap ring and both plates of every dummy |
+
+Each top plate leaves its cell at its foot on a TopMetal1 tab, drops through TopVia1 to a Metal5 island in the gap to the right of the cell, and goes down to a Metal4 track. Each bottom plate goes down a Metal5 tab to its own track. The tracks run in a channel below each row, never under a plate, 1.2 um apart because their side coupling is the largest part of the routing capacitance, and end on Metal3 trunks outside the ring, the first, third, ... capacitor on the left and the others on the right.
+
+## Using res_array
+
+```python
+from levelwake.prim import res_array
+
+cell = res_array(model="rppd", units=8, pattern="ABBAABBA", dummies=2, w="1u", l="10u", name="bias_pair")
+```
+
+Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd`, `rhigh` or `rsil` PCell, `w` wide and `l` long (1 um by 10 um by default, which the kit draws for all three). `units` must equal the length of the pattern, and the two groups must share a centroid. The units of a group are joined in series in the order of the pattern, alternately at their top and bottom heads, on Metal3 tracks above and below the row. `dummies` dummy bars stand at each end with both heads strapped on Metal1 to the ptap ring, which is `sub`. The ends `a1`, `a2`, `b1` and `b2` leave the ring on Metal4 tracks, the first ends to the left and the second to the right, and are labelled there. The subcircuit holds one instance a unit, with the body on `sub`.
+
+## Primitive benches
+
+| Bench | Cell | Figures | Rows in `signoff/prim.toml` |
+|---|---|---|---|
+| `benches/mirror_ratio.sp` | `mirror_p112` | `d1_d0`, `d2_d0` at 30 nA with the outputs at the diode voltage | 0.98 to 1.02, 1.96 to 2.04 |
+| `benches/res_ratio.sp` | `res_abba8` | `ra_kohm`, `rb_kohm` and `ratio_ab` with 1 V across each | ratio 0.99 to 1.01 |
+| `benches/cap_ratio.sp` | `cap_cc` | `ca_pf`, `cb_pf` and `ratio_ab` at 1 MHz | ratio 0.99 to 1.01 |
+
+`signoff run` runs each bench at every corner of `signoff/prim.limits.toml` on the extracted netlist. `make compare` runs each again at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's own sheet values (`levelwake/hand.py`): the unit counts for the mirror, 250 ohm per square and 35 ohm um for each contact end of rppd, and 1.5 fF/um2 and 0.04 fF/um for cap_cmim. The extracted and schematic figures must agree within 1 % and the hand value within 5 %, except for the capacitor array, where 10 % is allowed for both because the extraction adds the capacitance of the routing. The run of `make compare` on this version gave 10.557 kohm against 10.28 kohm by hand for each resistor, and 4.2085 pF extracted, 4.0269 pF on the schematic and 4.0269 pF by hand for each capacitor.
+
 ## Matching check
 
-The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows, and every MOS unit as a piece of gate poly over diffusion. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. An npn13G2 unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and one with every terminal on `sub` is a dummy. A MOS unit whose gate reaches `g` and whose two diffusions reach `s` and `dN` belongs to branch N (reported as A, B, C for `d0`, `d1`, `d2`), and one with every terminal on `s` is a dummy.
+The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows, every MOS unit as a piece of gate poly over diffusion, every capacitor unit as a MIM plate (top plate on TopMetal1, bottom plate on Metal5) and every resistor unit as a poly resistor body. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. An npn13G2 unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and one with every terminal on `sub` is a dummy. A MOS unit whose gate reaches `g` and whose two diffusions reach `s` and `dN` belongs to branch N (reported as A, B, C for `d0`, `d1`, `d2`), and one with every terminal on `s` is a dummy. A MIM unit with its plates on `x1` and `x2` belongs to group X. Resistor units joined through unlabelled nets form one chain, which belongs to group X when its ends reach `x1` and `x2`. In a capacitor array the first and last rows must be dummies as well.
 
 The check then requires the following.
 
@@ -167,7 +205,7 @@ Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a
 
 ## Demo cells
 
-`signoff/prim.toml` lists four demo cells, and `levelwake/demos.py` gives the call that builds each of them.
+`signoff/prim.toml` lists seven demo cells, and `levelwake/demos.py` gives the call that builds each of them.
 
 | Cell | Call | Units | Dummies | Area (um2) | LVS |
 |---|---|---|---|---|---|
@@ -175,8 +213,11 @@ Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a
 | `hbt_abba2` | `hbt_pair("npn13G2", pattern="ABBAABBA/BAABBAAB", dummies=1)` | 16 | 4 | 1327.7 | 20 devices, 7 ports |
 | `mirror_p112` | `mirror("sg13_lv_pmos", "1u", "4u", ratio="1:1:2", centroid=True, guard="ntap")` | 8 | 4 | 522.3 | 12 devices, 6 ports |
 | `mirror_n114` | `mirror("sg13_lv_nmos", "1u", "4u", ratio="1:1:4", centroid=True, guard="ptap")` | 12 | 4 | 639.86 | 16 devices, 6 ports |
+| `cap_44` | `cap_array(model="cap_cmim", units=[4, 4], centroid=True, unit="5u")` | 8 | 16 | 3026.5 | 24 devices, 5 ports |
+| `res_abba8` | `res_array(model="rppd", units=8, pattern="ABBAABBA", dummies=2, w="1u", l="10u")` | 8 | 4 | 679.21 | 12 devices, 5 ports |
+| `cap_cc` | `cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u")` | 32 | 28 | 21362 | 60 devices, 5 ports |
 
-The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`CELL.area_um2`). That run ended in SIGNOFF PASS, with every cell clean in DRC, matched in LVS and extracted, and the mirror bench met at every corner. `hbt_abba` and `mirror_p112` are the client's calls exactly as written.
+The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`CELL.area_um2`). That run ended in SIGNOFF PASS, with every cell clean in DRC, matched in LVS and extracted, and the mirror, resistor and capacitor benches met at every corner. `hbt_abba`, `mirror_p112`, `cap_44` and `res_abba8` are the client's calls exactly as written, and `cap_cc` holds two 4 pF capacitors, the size of the detector's coupling capacitors.
 
 ## Kit facts
 
@@ -188,9 +229,9 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 
 | Folder | Contents | State |
 |---|---|---|
-| `levelwake/prim` | primitives and their shared placement, routing and ring code | `hbt_pair` and `mirror` |
+| `levelwake/prim` | primitives and their shared placement, routing and ring code | all four |
 | `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
-| `levelwake/check` | the matching check | npn13G2 and MOS arrays |
+| `levelwake/check` | the matching check | npn13G2, MOS, MIM and resistor arrays |
 | `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | empty |
 | `levelwake/blocks` | floorplan and routing of `wur` | empty |
 | `schematics` | xschem schematics and symbols | empty |
