@@ -9,9 +9,9 @@ SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts check signoff compare drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff compare sizing mc drc lvs pex lock clean
 
-all: signoff compare
+all: signoff compare sizing
 
 # Install the package and its test tools into a local environment
 $(VENV)/.installed: pyproject.toml
@@ -41,6 +41,16 @@ compare: layouts
 	$(PY) -m levelwake.compare signoff/prim.toml res --hand res_abba8
 	$(PY) -m levelwake.compare signoff/prim.toml cap --hand cap_cc --hand-tolerance 0.1 --tolerance 0.1
 
+# gm/ID tables and the offset prediction of the detector
+sizing: venv
+	$(PY) -m levelwake.sizing wur
+
+# The pair's Monte Carlo against the prediction, run outside CI with N=500; it rewrites the sizing report
+N ?= 40
+mc: layouts
+	$(PY) -m levelwake.sizing mc --samples $(N) --rst doc/sizing_mc.rst
+	$(PY) -m levelwake.sizing wur --rst doc/sizing.rst
+
 drc lvs pex: layouts
 	signoff run signoff/prim.toml --only $@
 
@@ -49,7 +59,7 @@ lock:
 
 test: venv
 	$(PY) -m pytest -v
-	$(MAKE) signoff compare
+	$(MAKE) signoff compare sizing
 
 clean:
 	rm -rf build

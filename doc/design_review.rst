@@ -54,7 +54,7 @@ First review
      - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
      - minor
      - Text in the sizing report and the datasheet saying that mismatch, current gain and rectification are extrapolated.
-     - Not written yet. The sizing script and the datasheet must come first. ``README.md`` already states it.
+     - Exists in the sizing report. ``doc/sizing.rst``, written by ``python -m levelwake.sizing wur``, gives the VBE of an npn13G2 unit at 0.2 nA to 2 nA over the corners (360 mV to 561 mV in that run) and states that mismatch, current gain and rectification are extrapolated. The datasheet is not written yet.
    * - 9
      - The area target was smaller than the sum of its largest parts.
      - minor

@@ -1,0 +1,1 @@
+"""gm/ID tables and the Pelgrom offset prediction."""

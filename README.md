@@ -22,7 +22,7 @@ make test
 
 `make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, runs the matching check on each of them, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
 
-`make test` runs the unit tests with pytest and then the same build and sign-off. This is what CI runs, through `.ci/run`. That script installs make, python3-venv, git and rsync with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
+`make test` runs the unit tests with pytest and then the same build and sign-off, the comparisons of `make compare` and the sizing script. This is what CI runs, through `.ci/run`. That script installs make, python3-venv, git and rsync with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
 
 ## Reading the sign-off
 
@@ -53,6 +53,8 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
 | `make pex` | The same with `--only pex`. |
+| `make sizing` | Runs the gm/ID and npn13G2 sweeps and prints the offset prediction of the detector. |
+| `make mc N=500` | Runs the pair's Monte Carlo with N samples, compares it with the prediction and rewrites `doc/sizing_mc.rst` and `doc/sizing.rst`. |
 | `make lock` | Runs `signoff lock`. |
 | `make clean` | Removes `build/`. The environment in `.venv` is kept. |
 | `python -m levelwake.build hbt_abba --out build/prim/hbt_abba.gds` | Builds one demo cell and writes its subcircuit beside it (`build/prim/hbt_abba.spice`). |
@@ -182,6 +184,14 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 `signoff run` runs each bench at every corner of `signoff/prim.limits.toml` on the extracted netlist. `make compare` runs each again at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's own sheet values (`levelwake/hand.py`): the unit counts for the mirror, 250 ohm per square and 35 ohm um for each contact end of rppd, and 1.5 fF/um2 and 0.04 fF/um for cap_cmim. The extracted and schematic figures must agree within 1 % and the hand value within 5 %, except for the capacitor array, where 10 % is allowed for both because the extraction adds the capacitance of the routing. The run of `make compare` on this version gave 10.557 kohm against 10.28 kohm by hand for each resistor, and 4.2085 pF extracted, 4.0269 pF on the schematic and 4.0269 pF by hand for each capacitor.
 
+## Sizing
+
+`python -m levelwake.sizing wur` (`make sizing`) sweeps sg13_lv_nmos and sg13_lv_pmos, 2 um wide and 1 um to 8 um long, from below threshold to the supply, and one npn13G2 unit from 0.2 V to 0.7 V of VBE, in ngspice at every corner of `signoff/wur.limits.toml` and at the typical corner at 0 and 60 degC. Each sweep runs in its own folder with one ngspice thread, and the tables of gm/ID and of VBE, gm and base current at 0.2 nA to 2 nA a unit go to `build/sizing/tables/`, from which the prediction reads them back. The mismatch parameters come from the kit's model files at run time: the threshold, current-factor, width and length deviations of each MOS, the 10 % area deviation that the kit draws for every npn13G2 instance, the sheet, width and length deviations of the resistors and the area deviation of cap_cmim.
+
+The script refers every contributor of the detector's offset to det - ref, at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the sink mirror (VT times its current mismatch), the comparator's input pair and load (input-referred), the base resistors times the base current, and the base-current mismatch. It picks the number of HBT units and the MOS sizes for the budget and writes `doc/sizing.rst` with `--rst`. On this version it picks 96 units a side and 32 units of W 8 um by L 8 um for each MOS device, and predicts a sigma of 0.449 mV at 60 degC, which meets the 2 mV limit with 0.15 mV of mean and 0.4 mV in hand. The sink mirror and the comparator load stay over their share of the budget at every size searched, because at tens of nA a device stays in weak inversion, and the report says so.
+
+`make mc N=500` runs `benches/pair_offset.sp` on the extracted `hbt_abba2` (8 units a side, 0.4 nA a unit) with 500 mismatch samples through `signoff sim`, and compares the sigma of its delta VBE with the prediction. The run on this version gave 1.394 mV with a standard error of 0.044 mV against a prediction of 1.293 mV, which agrees within three standard errors. The row `pair_offset` in `signoff/prim.toml` runs the same bench with 40 fixed-seed samples in every sign-off.
+
 ## Matching check
 
 The matching check reads a built GDS back with klayout.db and proves from the drawn geometry alone that the array is what it claims to be. It never reads the generator's record of which unit is which, so a fault in the generator cannot hide. Every npn13G2 unit is found as a TRANS region with its emitter windows, every MOS unit as a piece of gate poly over diffusion, every capacitor unit as a MIM plate (top plate on TopMetal1, bottom plate on Metal5) and every resistor unit as a poly resistor body. Its emitter (the Metal1 over a window), collector (a contact on Activ inside TRANS) and base (a contact off Activ inside TRANS) are traced through Metal1 to TopMetal1 and their vias to the port labels of the top cell. An npn13G2 unit whose terminals reach `cX`, `bX` and `eX` belongs to group X, and one with every terminal on `sub` is a dummy. A MOS unit whose gate reaches `g` and whose two diffusions reach `s` and `dN` belongs to branch N (reported as A, B, C for `d0`, `d1`, `d2`), and one with every terminal on `s` is a dummy. A MIM unit with its plates on `x1` and `x2` belongs to group X. Resistor units joined through unlabelled nets form one chain, which belongs to group X when its ends reach `x1` and `x2`. In a capacitor array the first and last rows must be dummies as well.
@@ -232,13 +242,13 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 | `levelwake/prim` | primitives and their shared placement, routing and ring code | all four |
 | `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
 | `levelwake/check` | the matching check | npn13G2, MOS, MIM and resistor arrays |
-| `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | empty |
+| `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | in use |
 | `levelwake/blocks` | floorplan and routing of `wur` | empty |
 | `schematics` | xschem schematics and symbols | empty |
 | `benches` | ngspice testbenches and their post scripts | one study deck in `benches/study` |
 | `signoff` | `prim.toml`, the copied limits files and the pending list | no `wur.toml` yet |
 | `views` | LEF, Verilog-A model and symbol as handed over | empty |
-| `doc` | design review table, and later the datasheet and the sizing report | `design_review.rst` only |
+| `doc` | design review table and sizing report, and later the datasheet | `design_review.rst`, `sizing.rst` |
 | `tests` | unit tests run by pytest | tests of `hbt_pair` and of the kit module |
 | `tests/cases` | test cases written in this project | empty |
 | `tests/fixtures` | test inputs taken from elsewhere | empty |
