@@ -2,15 +2,14 @@
 
 import argparse
 import re
-import subprocess
 import sys
 
 from levelwake import LevelwakeError
 from levelwake.hand import hand
+from levelwake.signoff_sim import signoff_sim
 
 LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+)$")
-TIMEOUT = 1800
 
 
 def parse(text, bench, corner):
@@ -57,17 +56,8 @@ def compare(extracted, schematic, expect, tolerance, hand_tolerance):
 
 
 def simulate(config, bench, corner, schematic):
-    command = ["signoff", "sim", config, bench, "--corner", corner] + (["--schematic"] if schematic else [])
-    print(" ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LevelwakeError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LevelwakeError(f"signoff sim did not finish within {TIMEOUT} s") from None
-    if result.returncode != 0:
-        raise LevelwakeError(f"signoff sim exited with {result.returncode}:\n{result.stdout}{result.stderr}")
-    return parse(result.stdout, bench, corner)
+    output = signoff_sim([config, bench, "--corner", corner] + (["--schematic"] if schematic else []))
+    return parse(output, bench, corner)
 
 
 def main(argv=None):

@@ -7,21 +7,14 @@ import pytest
 
 from levelwake import LevelwakeError
 from levelwake.check.matching import check
-from levelwake.kit import layer
 from levelwake.prim import cap_array
 
-
-def items(report):
-    return {item for item, _ in report.misses}
+from support import edit, index, items, reference_at, spice_devices
 
 
 def run_check(path, dummies=1):
     print(f"check {path.name}, dummies {dummies}, guard ptap", flush=True)
     return check(path, dummies, "ptap")
-
-
-def spice_devices(spice):
-    return [line.split() for line in spice.splitlines() if line[:1].upper() == "X"]
 
 
 @pytest.fixture(scope="session")
@@ -151,26 +144,6 @@ def test_bad_call(tmp_path, monkeypatch, change, message):
 
 
 # Faults in the client's GDS
-
-def edit(source, target, change):
-    """Read a GDS, let change(layout, top) alter it, and write it to target."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    change(layout, top)
-    layout.write(str(target))
-    return target
-
-
-def index(layout, name, purpose="drawing"):
-    return layout.layer(*layer(name, purpose))
-
-
-def reference_at(top, x, y):
-    found = [instance for instance in top.each_inst() if (instance.trans.disp.x, instance.trans.disp.y) == (x, y)]
-    assert len(found) == 1, (x, y)
-    return found[0]
-
 
 def origin_of(cell, letter):
     """Origin in nm of the first unit of a letter, counting the dummy ring."""

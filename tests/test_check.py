@@ -3,22 +3,17 @@
 import importlib
 import re
 import shutil
-import subprocess
-import sys
 
 import klayout.db as kdb
 import pytest
 
 from levelwake import LevelwakeError
 from levelwake.check.matching import check
-from levelwake.kit import layer
 from levelwake.prim import hbt_pair
 
+from support import edit, index, items, run_command
+
 GOOD = {"hbt_abba": "abba", "hbt_abba2": "abba2"}
-
-
-def items(report):
-    return {item for item, _ in report.misses}
 
 
 def run_check(path, dummies=1):
@@ -26,29 +21,9 @@ def run_check(path, dummies=1):
     return check(path, dummies)
 
 
-def run_command(*arguments, cwd):
-    command = [sys.executable, "-m", "levelwake.check", *map(str, arguments)]
-    print(" ".join(command), flush=True)
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-
-
 @pytest.fixture
 def abba(built):
     return built("abba")[1]
-
-
-def edit(source, target, change):
-    """Read a GDS, let change(layout, top) alter it, and write it to target."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    change(layout, top)
-    layout.write(str(target))
-    return target
-
-
-def index(layout, name, purpose="drawing"):
-    return layout.layer(*layer(name, purpose))
 
 
 def unit_instances(top):

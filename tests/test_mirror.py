@@ -2,8 +2,6 @@
 
 import re
 import shutil
-import subprocess
-import sys
 
 import klayout.db as kdb
 import pytest
@@ -13,26 +11,14 @@ from levelwake.check.matching import check
 from levelwake.kit import layer
 from levelwake.prim import mirror
 
+from support import edit, items, reference_at, run_command, spice_devices
+
 CLIENT = {"model": "sg13_lv_pmos", "w": "1u", "l": "4u", "ratio": "1:1:2", "centroid": True, "guard": "ntap"}
-
-
-def items(report):
-    return {item for item, _ in report.misses}
 
 
 def run_check(path, guard, dummies=1):
     print(f"check {path.name}, dummies {dummies}, guard {guard}", flush=True)
     return check(path, dummies, guard)
-
-
-def run_command(*arguments, cwd):
-    command = [sys.executable, "-m", "levelwake.check", *map(str, arguments)]
-    print(" ".join(command), flush=True)
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-
-
-def spice_devices(spice):
-    return [line.split() for line in spice.splitlines() if line[:1].upper() == "X"]
 
 
 @pytest.fixture(scope="session")
@@ -164,22 +150,6 @@ def test_bad_call(tmp_path, monkeypatch, change, message):
 
 
 # Faults in the client's GDS
-
-def edit(source, target, change):
-    """Read a GDS, let change(layout, top) alter it, and write it to target."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    change(layout, top)
-    layout.write(str(target))
-    return target
-
-
-def reference_at(top, x, y):
-    found = [instance for instance in top.each_inst() if (instance.trans.disp.x, instance.trans.disp.y) == (x, y)]
-    assert len(found) == 1, (x, y)
-    return found[0]
-
 
 def c_place(cell):
     """Column and origin of the first C unit of row 1, counting the left dummy."""

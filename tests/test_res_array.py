@@ -2,7 +2,6 @@
 
 import re
 
-import klayout.db as kdb
 import pytest
 
 from levelwake import LevelwakeError
@@ -10,18 +9,12 @@ from levelwake.check.matching import check
 from levelwake.kit import layer
 from levelwake.prim import res_array
 
-
-def items(report):
-    return {item for item, _ in report.misses}
+from support import edit, items, spice_devices
 
 
 def run_check(path, dummies=2):
     print(f"check {path.name}, dummies {dummies}, guard ptap", flush=True)
     return check(path, dummies, "ptap")
-
-
-def spice_devices(spice):
-    return [line.split() for line in spice.splitlines() if line[:1].upper() == "X"]
 
 
 @pytest.fixture(scope="session")
@@ -112,16 +105,6 @@ def test_bad_call(tmp_path, monkeypatch, change, message):
 
 
 # Faults in the client's GDS
-
-def edit(source, target, change):
-    """Read a GDS, let change(layout, top) alter it, and write it to target."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    change(layout, top)
-    layout.write(str(target))
-    return target
-
 
 def leftmost(top):
     return min(top.each_inst(), key=lambda instance: instance.trans.disp.x)

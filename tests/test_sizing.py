@@ -341,7 +341,7 @@ def test_compare_known_sigma():
 @pytest.mark.parametrize("samples", [1, True], ids=["one", "bool"])
 def test_run_refuses_sample_count(monkeypatch, samples):
     calls = []
-    monkeypatch.setattr(mc.subprocess, "run", lambda *args, **kwargs: calls.append(args))
+    monkeypatch.setattr(mc, "signoff_sim", lambda *args, **kwargs: calls.append(args))
     with pytest.raises(LevelwakeError, match="at least 2"):
         mc.run(samples)
     assert calls == []

@@ -44,3 +44,15 @@ def centroids(rows):
             places.setdefault(letter, []).append((column, row_index))
     return {letter: (Fraction(sum(p[0] for p in spots), len(spots)), Fraction(sum(p[1] for p in spots), len(spots)))
             for letter, spots in places.items()}
+
+
+def spread(counts, letters):
+    """Letters in turn while each group has units left, so that the groups interleave."""
+    left = list(counts)
+    order = []
+    while any(left):
+        for index, count in enumerate(left):
+            if count:
+                order.append(letters[index])
+                left[index] -= 1
+    return "".join(order)

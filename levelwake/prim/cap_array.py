@@ -5,7 +5,7 @@ from pathlib import Path
 from levelwake import LevelwakeError
 from levelwake.kit import require_model, rule
 from levelwake.kit.pcell import PcellRunner
-from levelwake.prim.args import centroids, check_name, kit_length, parse_length
+from levelwake.prim.args import centroids, check_name, kit_length, parse_length, spread
 from levelwake.prim.device import read_mim
 from levelwake.prim.layout import Box, Cell, Drawing, tap_ring, trunk
 
@@ -36,17 +36,6 @@ def grid_shape(total):
     return rows, total // rows
 
 
-def _spread(counts):
-    left = list(counts)
-    order = []
-    while any(left):
-        for index, count in enumerate(left):
-            if count:
-                order.append(LETTERS[index])
-                left[index] -= 1
-    return "".join(order)
-
-
 def arrange(units, centroid):
     """Rows of letters, row 0 first; with a common centroid the grid is symmetric through its centre."""
     total = sum(units)
@@ -58,7 +47,7 @@ def arrange(units, centroid):
         if len(odd) > 1 or (odd and (rows % 2 == 0 or columns % 2 == 0)):
             raise LevelwakeError(f"units {units} on a {rows} by {columns} grid have no common centroid; "
                                  "give every capacitor an even count, or one odd count on an odd grid")
-        half = _spread([count // 2 for count in units])
+        half = spread([count // 2 for count in units], LETTERS)
         middle = LETTERS[odd[0]] if odd else ""
         cells = half + middle + half[::-1]
     grid = [cells[index * columns:(index + 1) * columns] for index in range(rows)]

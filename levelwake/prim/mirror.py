@@ -5,7 +5,7 @@ from pathlib import Path
 
 from levelwake import LevelwakeError
 from levelwake.kit import require_model, rule
-from levelwake.prim.args import centroids, check_name, kit_length, parse_length
+from levelwake.prim.args import centroids, check_name, kit_length, parse_length, spread
 from levelwake.kit.pcell import PcellRunner
 from levelwake.prim.device import read_mos
 from levelwake.prim.layout import Box, Cell, Drawing, tap_ring, trunk
@@ -36,30 +36,18 @@ def parse_ratio(ratio):
     return terms
 
 
-def _spread(counts):
-    """Letters in turn while each group has units left, so that the groups interleave."""
-    left = list(counts)
-    order = []
-    while any(left):
-        for index, count in enumerate(left):
-            if count:
-                order.append(LETTERS[index])
-                left[index] -= 1
-    return "".join(order)
-
-
 def arrange(terms, centroid):
     """Rows of group letters; where a term cannot share the centroid, every term is doubled."""
     if not centroid:
         return ["".join(LETTERS[index] * count for index, count in enumerate(terms))], False
     odd = [index for index, count in enumerate(terms) if count % 2]
     if len(odd) <= 1:
-        half = _spread([count // 2 for count in terms])
+        half = spread([count // 2 for count in terms], LETTERS)
         middle = LETTERS[odd[0]] if odd else ""
         return [half + middle + half[::-1]], False
 
     # Two rows, the second the first turned through 180 degrees
-    row = _spread(terms)
+    row = spread(terms, LETTERS)
     return [row, row[::-1]], True
 
 

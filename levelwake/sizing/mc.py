@@ -2,29 +2,19 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from levelwake import LevelwakeError
+from levelwake.signoff_sim import signoff_sim
 
 FIGURE = re.compile(r"^\s*dvbe_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
-TIMEOUT = 3600
 
 
 def run(samples, config="signoff/prim.toml", bench="pair", corner="typical"):
     """Run the bench's mismatch samples and return the figure of each, in sample order."""
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise LevelwakeError(f"samples must be a whole number of at least 2, not {samples!r}")
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
-    print(" ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LevelwakeError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LevelwakeError(f"signoff sim did not finish {samples} samples within {TIMEOUT} s") from None
-    if result.returncode != 0:
-        raise LevelwakeError(f"signoff sim exited with {result.returncode}:\n{result.stdout}{result.stderr}")
+    signoff_sim([config, bench, "--corner", corner, "--samples", str(samples)])
     folder = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
     return read_samples(folder, corner, samples)
 

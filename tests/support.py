@@ -1,0 +1,42 @@
+"""Helpers shared by the tests."""
+
+import subprocess
+import sys
+
+import klayout.db as kdb
+
+from levelwake.kit import layer
+
+
+def items(report):
+    return {item for item, _ in report.misses}
+
+
+def spice_devices(spice):
+    return [line.split() for line in spice.splitlines() if line[:1].upper() == "X"]
+
+
+def run_command(*arguments, cwd):
+    command = [sys.executable, "-m", "levelwake.check", *map(str, arguments)]
+    print(" ".join(command), flush=True)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+
+
+def edit(source, target, change):
+    """Read a GDS, let change(layout, top) alter it, and write it to target."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cells()[0]
+    change(layout, top)
+    layout.write(str(target))
+    return target
+
+
+def index(layout, name, purpose="drawing"):
+    return layout.layer(*layer(name, purpose))
+
+
+def reference_at(top, x, y):
+    found = [instance for instance in top.each_inst() if (instance.trans.disp.x, instance.trans.disp.y) == (x, y)]
+    assert len(found) == 1, (x, y)
+    return found[0]
