@@ -22,7 +22,7 @@ make test
 
 `make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, runs the matching check on each of them, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
 
-`make test` runs the unit tests with pytest and then the same build and sign-off, the comparisons of `make compare` and the sizing script. This is what CI runs, through `.ci/run`. That script installs make, python3-venv, git and rsync with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
+`make test` runs the unit tests with pytest and then the same build and sign-off, the comparisons of `make compare` and the sizing script. This is what CI runs, through `.ci/run`. That script installs make, python3-venv and git with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
 
 ## Reading the sign-off
 
