@@ -38,7 +38,7 @@ The last line of a `signoff` run is its verdict.
 
 A check that cannot run, because of a missing file, a crash or a time-out, fails. Each run empties `build/signoff/prim/` first and then writes `report.json` there, with the verdict, the figures and every item, next to each tool's script and log.
 
-`signoff/pending` holds every open item of the project, one row each, with a key and then its reason. A key of the form `NAME:CHECK` or `NAME:CHECK:ITEM` names a check of the configuration `prim` or `wur`, and `*` stands for any name or item. For example, `wur:spec:startup` is the `startup` row of the detector's specification, and `wur:spec` holds every other row of it until the benches exist. Keys that begin with `levelwake:` are the project's own record of parts that are not built yet, such as `levelwake:prim:mirror`. An open item is still run and printed. A row must be removed as soon as nothing under it fails. The pending list is locked along with the specification. Your copy may drop or narrow a row, and the only row you may add is one whose reason begins with `tool:`.
+`signoff/pending` holds every open item of the project, one row each, with a key and then its reason. A key of the form `NAME:CHECK` or `NAME:CHECK:ITEM` names a check of the configuration `prim` or `wur`, and `*` stands for any name or item. For example, `wur:spec:startup` is the `startup` row of the detector's specification, and `wur:spec` holds every other row of it until the benches exist. Keys that begin with `levelwake:` are the project's own record of parts that are not built yet, such as `levelwake:fault:emitter_halved`, and `levelwake:miss:` rows list test cases that are known to fail. An open item is still run and printed. A row must be removed as soon as nothing under it fails. The pending list is locked along with the specification. Your copy may drop or narrow a row (a locked row that ends in `*`, such as `levelwake:miss:*`, lets you list items under it), and the only other row you may add is one whose reason begins with `tool:`.
 
 `make lock` runs `signoff lock`. It compares the copied specification files (`signoff/prim.limits.toml` and `signoff/wur.limits.toml`) with their locked originals and checks that every row of `signoff/pending` falls under a locked row. Never edit the two limits files, because a changed copy fails the lock.
 
@@ -46,9 +46,9 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml` and then `make compare`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, then `make compare` and `make sizing`. |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
-| `make test` | Runs pytest, then the same build and sign-off, then `make compare`. |
+| `make test` | Runs pytest, then the same build and sign-off, then `make compare` and `make sizing`. |
 | `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's sheet values. |
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
@@ -188,7 +188,7 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 `python -m levelwake.sizing wur` (`make sizing`) sweeps sg13_lv_nmos and sg13_lv_pmos, 2 um wide and 1 um to 8 um long, from below threshold to the supply, and one npn13G2 unit from 0.2 V to 0.7 V of VBE, in ngspice at every corner of `signoff/wur.limits.toml` and at the typical corner at 0 and 60 degC. Each sweep runs in its own folder with one ngspice thread, and the tables of gm/ID and of VBE, gm and base current at 0.2 nA to 2 nA a unit go to `build/sizing/tables/`, from which the prediction reads them back. The mismatch parameters come from the kit's model files at run time: the threshold, current-factor, width and length deviations of each MOS, the 10 % area deviation that the kit draws for every npn13G2 instance, the sheet, width and length deviations of the resistors and the area deviation of cap_cmim.
 
-The script refers every contributor of the detector's offset to det - ref, at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the sink mirror (VT times its current mismatch), the comparator's input pair and load (input-referred), the base resistors times the base current, and the base-current mismatch. It picks the number of HBT units and the MOS sizes for the budget and writes `doc/sizing.rst` with `--rst`. On this version it picks 96 units a side and 32 units of W 8 um by L 8 um for each MOS device, and predicts a sigma of 0.449 mV at 60 degC, which meets the 2 mV limit with 0.15 mV of mean and 0.4 mV in hand. The sink mirror and the comparator load stay over their share of the budget at every size searched, because at tens of nA a device stays in weak inversion, and the report says so.
+The script refers every contributor of the detector's offset to det - ref, at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the sink mirror (VT times its current mismatch), the comparator's input pair and load (input-referred), the base resistors times the base current, and the base-current mismatch. It picks the number of HBT units and the MOS sizes for the budget and writes `doc/sizing.rst` with `--rst`. The run of `make sizing` on this version picks 96 units a side and 32 units of W 8 um by L 8 um for each MOS device, and predicts a sigma of 0.449 mV at 60 degC, which meets the 2 mV limit with 0.15 mV of mean and 0.4 mV in hand. The sink mirror and the comparator load stay over their share of the budget at every size searched, because at tens of nA a device stays in weak inversion, and the report says so.
 
 `make mc N=500` runs `benches/pair_offset.sp` on the extracted `hbt_abba2` (8 units a side, 0.4 nA a unit) with 500 mismatch samples through `signoff sim`, and compares the sigma of its delta VBE with the prediction. The run on this version gave 1.394 mV with a standard error of 0.044 mV against a prediction of 1.293 mV, which agrees within three standard errors. The row `pair_offset` in `signoff/prim.toml` runs the same bench with 40 fixed-seed samples in every sign-off.
 
