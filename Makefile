@@ -59,7 +59,7 @@ lock:
 
 test: venv
 	$(PY) -m pytest -v
-	$(MAKE) signoff compare sizing
+	$(MAKE) all
 
 clean:
 	rm -rf build

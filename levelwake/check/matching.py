@@ -367,7 +367,12 @@ def check_ring(report, geometry, devices, net, guard):
     if not loops:
         report.miss("ring", f"no closed loop of diffusion surrounds the {len(devices)} devices")
         return
-    ring = kdb.Region(loops[0])
+    for loop in loops:
+        _check_one_ring(report, geometry, kdb.Region(loop), devices_region, net, guard)
+
+
+def _check_one_ring(report, geometry, ring, devices_region, net, guard):
+    dbu = geometry.dbu
 
     # Grow each contact by half the kit's contact space, so a missing contact breaks the loop
     reach = int(round(rule("Cnt_b") / dbu))
