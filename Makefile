@@ -9,9 +9,9 @@ SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts check signoff compare sizing mc drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff wur signoff-wur vth compare sizing mc drc lvs pex lock clean
 
-all: signoff compare sizing
+all: signoff signoff-wur compare sizing
 
 # Install the package and its test tools into a local environment
 $(VENV)/.installed: pyproject.toml
@@ -33,6 +33,20 @@ check: layouts
 
 signoff: layouts check
 	signoff run signoff/prim.toml
+
+# Block netlist: the primitives at their sizes and the xschem netlist of schematics/wur.sch
+build/wur.spice: $(VENV)/.installed $(SOURCES) $(wildcard schematics/*.sch schematics/*.sym) schematics/xschemrc
+	$(PY) -m levelwake.blocks.wur --out $@ --run-dir build/run
+
+wur: build/wur.spice
+
+# The block against its specification, schematic only until the layout exists
+signoff-wur: build/wur.spice
+	signoff run signoff/wur.toml
+
+# Nominal threshold VTH(T) of the offset bench; rewrites benches/wur_vth.csv
+vth: build/wur.spice
+	$(PY) -m levelwake.bench.vth
 
 # Second simulation of each primitive bench: schematic and hand value at the typical corner.
 # The capacitor array carries about 0.2 pF of routing against 4 pF, so its hand value gets 10 %.
@@ -57,7 +71,7 @@ drc lvs pex: layouts
 lock:
 	signoff lock
 
-test: venv
+test: venv build/wur.spice
 	$(PY) -m pytest -v
 	$(MAKE) all
 

@@ -49,12 +49,12 @@ First review
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
      - Spec row ``offset`` at 0 °C and 60 °C, with VTH(T) at the bench's own temperature subtracted.
-     - Not built yet. The comparator and the offset bench must come first.
+     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``, where 3 of its 80 runs stopped on ngspice's timestep too small during the start-up ramp, so it stands open as ``wur:spec:offset/schematic``. The 77 runs that finished gave |mean| + 3 sigma of 0.92 mV at 0 °C and 1.13 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
    * - 8
      - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
      - minor
      - Text in the sizing report and the datasheet saying that mismatch, current gain and rectification are extrapolated.
-     - Exists in the sizing report. ``doc/sizing.rst``, written by ``python -m levelwake.sizing wur``, gives the VBE of an npn13G2 unit at 0.2 nA to 2 nA over the corners (360 mV to 561 mV in that run) and states that mismatch, current gain and rectification are extrapolated. The datasheet is not written yet.
+     - Exists in the sizing report. ``doc/sizing.rst``, written by ``python -m levelwake.sizing wur --rst doc/sizing.rst``, gives the VBE of an npn13G2 unit over the corners, including the 40 nA bias unit (0.36 V to 0.63 V in that run), and states that mismatch, current gain and rectification are extrapolated. The datasheet is not written yet.
    * - 9
      - The area target was smaller than the sum of its largest parts.
      - minor
@@ -64,7 +64,7 @@ First review
      - The CI time assumed that the benches run in parallel.
      - minor
      - A two-core timing (``taskset -c 0,1``) of a whole run in each issue that adds a bench.
-     - Not built yet. No bench exists yet.
+     - The offset bench is the first bench of wur. Its two-core timing of a whole CI run is given in the closing note of the change that added it, not here, because it changes with every bench.
    * - 11
      - The next-release blocks stand in ``signoff/pending`` and keep this release from being cut until they are built.
      - minor
@@ -89,29 +89,63 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - The 10 us supply ramp can kick a reference that is started through a capacitor. A slow ramp or a supply dip may then leave it dead.
      - The startup bench also runs a ramp of 100 ms or longer and a supply dip with recovery at every corner, and reports the worst settling time. The start-up path must work at DC.
      - Spec row ``startup``, open as ``wur:spec:startup``
-     - Not built yet. The bias circuit and the startup bench must come first.
+     - The bias circuit exists in ``schematics/wur.sch``. Its start-up path is a PMOS that injects into the reference while a leaker NMOS holds its gate low, which works at DC. Every run of the offset bench starts the block from a 10 us supply ramp. The startup bench and the ``startup_removed`` fault are not built yet.
    * - S2
      - With hysteresis, a part at the allowed -2 mV offset can latch high after the first RF bit, and no row measures the falling trip point.
      - The trip sweep runs in both directions. ``idle_margin`` is taken from the falling trip and ``signal_margin`` from the rising one.
      - Spec rows ``idle_margin`` and ``signal_margin``, open as ``wur:spec:idle_margin`` and ``wur:spec:signal_margin``
-     - Not built yet. The comparator and the offset sweep must come first.
+     - The sweep in both directions exists: ``benches/wur_offset.sp`` prints ``rising_mv`` and ``falling_mv``. The block has no hysteresis, so the two differ only by the sweep's own lag (0.02 mV to 0.04 mV in ``python -m levelwake.bench.vth``). The idle and pattern benches that turn them into margins are not built yet.
    * - S3
      - The pattern is never decoded with an offset in place, and the static margins leave nothing for time or noise.
      - The pattern bench also runs at every corner with +2 mV and -2 mV injected at det and ref and with noise on. ``pattern.errors`` is the worst count.
      - Spec row ``pattern_errors``, open as ``wur:spec:pattern_errors``
-     - Not built yet. The pattern bench must come first.
+     - Not built yet. The pattern bench must come first. For the shared-emitter block the offset is forced as the probed difference v(bd) - v(br) at br (finding 15), not at det and ref.
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
      - Spec rows ``idle_margin`` and ``noise_model``, open as ``wur:spec:idle_margin`` and ``wur:spec:noise_model``
-     - Not built yet. The comparator and the noise bench must come first.
+     - Not built yet. The comparator exists; the noise bench must come first. In the shared-emitter block the HBT pair is the comparator's input pair, so its noise and that of the PMOS mirror are the comparator's own.
    * - S5
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
      - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.
      - Spec row ``carrier_equivalence``, open as ``wur:spec:carrier_equivalence``
-     - Held for the plan. The study deck ``benches/study/mos_cap_2g4.sp`` (ngspice-45, typical corner) gives 9.9 ohm at 2.4 GHz for one 10 um by 53 um sg13_lv_nmos, against 59.3 ohm and 62.8 ohm with its channel cut into 10 and 20 segments. The filter capacitor and the carrier bench are not built yet.
+     - Cf is MIM (cap_cmim, 73 um by 73 um, 8 pF, e to vss) in ``schematics/wur.sch``, so it has no channel resistance to bound. A thin-oxide PMOS Cf with its gate on e was rejected because its gate current into e (31 nA at the typical corner and 162 nA at fast_hot for 800 um2, in a scratch ngspice run) is of the order of the tail current. The study deck ``benches/study/mos_cap_2g4.sp`` stays for any MOS capacitor the layout may need. The carrier bench is not built yet.
    * - S6
      - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
      - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.
      - Spec row ``no_toggle_mismatch``, open as ``wur:spec:no_toggle_mismatch``
      - Not built yet. The idle bench must come first.
+
+Review of the shared-emitter block
+----------------------------------
+
+The third review read the changed plan. Each finding is listed with the test or run that covers it on this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20
+
+   * - No.
+     - Finding
+     - Covered by
+     - Status
+   * - 12
+     - The first block does not fit in 150 um by 150 um, because its MOS pairs need 12,288 um2 of gate beside a 96-unit array.
+     - The area table of ``python -m levelwake.sizing wur``, from the real outlines of the primitives; spec rows ``core_width`` and ``core_height``.
+     - The sizing picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um, and predicts 1.772 mV, 1.873 mV and 1.998 mV of |mean| + 3 sigma + 0.4 mV in hand at 0, 27 and 60 °C. Its area table gives 26,381 um2 with the MIM over the devices, which is over 22,500 um2 with its assumed 25 % routing allowance and four times the gate area for the small MOS. The layout must answer this. ``core_width`` and ``core_height`` stay open until the layout exists.
+   * - 13
+     - The first stage is too slow to decide at the offset margin.
+     - The decision delay in the sizing report at slow_hot and slow_cold with 2 mV forced against the signal; ``pattern_errors`` with the +2 mV and -2 mV decodings.
+     - ``python -m levelwake.sizing wur`` simulates the block with a 1 MHz carrier of 35.6 mV open-circuit peak and gives 7.0 us at slow_cold and 7.4 us at slow_hot, with v(bd) - v(br) at -2.000 mV. The cascodes and a clamp on cd that keeps them in saturation are in the schematic. The pattern bench is not built yet.
+   * - 14
+     - The simulation carrier makes out chatter.
+     - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. The pattern bench, which counts chatter, is not built yet.
+   * - 15
+     - A source at br moves bd through the shared Vbias.
+     - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
+     - Exists for the offset bench. Its source at br is a servo that holds v(bd) - v(br) on the swept value, and the post script prints ``force_error_mv`` at the start of the sweep. ``tests/test_offset.py`` requires it within 0.05 mV at typical and slow_hot. The idle and pattern benches are not built yet.
+   * - 16
+     - Cf as an NMOS on e is in depletion.
+     - ``carrier_equivalence`` at every corner.
+     - Cf is MIM, so it has neither depletion nor channel resistance (see S5). ``carrier_equivalence`` stays open until the carrier bench exists.

@@ -1,12 +1,16 @@
 Sizing report
 =============
 
-This report is written by ``python -m levelwake.sizing wur --rst doc/sizing.rst``, which runs the kit's models in ngspice and reads the kit's mismatch parameters from its model files. Change the script, not this file.
+The detector compares a driven and a replica array of npn13G2 units that share one emitter node, one NMOS tail and the emitter filter Cf. Their collectors pass through matched NMOS cascodes into a 7:8 PMOS mirror, so the first stage trips where the driven side carries k = 8/7 times the replica's current, at VTH = VT ln k of v(bd) - v(br). This report sizes the array and the mirror for the offset, checks the decision delay and the carrier ripple, and adds up the area.
+
+You regenerate every figure here with ``python -m levelwake.sizing wur --rst doc/sizing.rst``, which runs the kit's models in ngspice, reads the kit's mismatch parameters from its model files and builds the primitives. Change the script, not this file.
+
+The first plan's three MOS pairs (detector sinks, comparator input pair and load) needed 12,288 um2 of gate and, with the 96-unit array of about 134 um by 92 um, did not fit in 150 um by 150 um, so the shared-emitter detector with a 7:8 PMOS mirror replaced it.
 
 Offset budget
 -------------
 
-The offset limit is 2 mV of |mean| + 3 sigma. The prediction keeps 0.15 mV for the mean and 0.4 mV in hand for the uncertainty of a 40-sample Monte Carlo, which leaves a sigma of 0.483 mV. Every contributor other than the HBT pair is sized for an equal part of 0.15 mV. Each figure is one sigma, in uV, referred to det - ref at the typical corner.
+The offset limit is 2 mV of |mean| + 3 sigma at 0, 27 and 60 degC. The prediction keeps 0.15 mV for the mean and 0.4 mV in hand, which leaves a sigma of 0.483 mV. The figures below are one sigma in uV, referred to v(bd) - v(br) at the typical corner, for the picked sizes (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``). The operating point is a 160 nA tail and a 20 nA reference branch.
 
 .. list-table::
    :header-rows: 1
@@ -15,58 +19,341 @@ The offset limit is 2 mV of |mean| + 3 sigma. The prediction keeps 0.15 mV for t
      - 0 degC
      - 27 degC
      - 60 degC
-     - Size or basis
+     - Basis
    * - HBT pair
-     - 339.7
-     - 373.3
-     - 414.4
-     - 96 npn13G2 units a side, 0.1 area sigma each
-   * - sink mirror
-     - 100.1
-     - 100.0
-     - 99.6
-     - 32 x W 8 um, L 8 um, the largest searched, still over its share
-   * - comparator input pair
-     - 68.9
-     - 69.0
-     - 69.0
-     - 32 x W 8 um, L 8 um
-   * - comparator load
-     - 120.1
-     - 120.9
-     - 122.0
-     - 32 x W 8 um, L 8 um, the largest searched, still over its share
-   * - base resistors x base current
-     - 1.0
-     - 1.0
-     - 0.9
-     - rhigh, 500 kohm of 38 units a side
-   * - base-current mismatch
-     - 0.3
-     - 0.3
-     - 0.3
-     - the kit draws no beta mismatch, so only the sink mismatch moves the base current
+     - 372.2
+     - 409.0
+     - 453.9
+     - 80 npn13G2 units a side, area sigma 0.1 a unit
+   * - mirror threshold
+     - 164.6
+     - 164.0
+     - 163.0
+     - 7:8 of 1 x W 8 um, L 4 um, sigma Vth over n
+   * - mirror current factor
+     - 11.2
+     - 12.3
+     - 13.6
+     - 7:8 of 1 x W 8 um, L 4 um, with width and length
+   * - Rb x base current
+     - 5.3
+     - 5.7
+     - 6.1
+     - rhigh, 16 units of 0.5 x 21.25 um a side
+   * - gain stage / first-stage gain
+     - 5.1
+     - 5.8
+     - 6.8
+     - M6 and its sink at cd, over gm r_out
    * - total (root sum of squares)
-     - 380.3
-     - 410.8
-     - 448.7
+     - 407.2
+     - 440.9
+     - 482.6
      - 
 
-- At 0 degC, |mean| + 3 sigma + the margin in hand is 1.691 mV against 2 mV: met. The largest contributor is the HBT pair.
-- At 27 degC, |mean| + 3 sigma + the margin in hand is 1.782 mV against 2 mV: met. The largest contributor is the HBT pair.
-- At 60 degC, |mean| + 3 sigma + the margin in hand is 1.896 mV against 2 mV: met. The largest contributor is the HBT pair.
+- At 0 degC, |mean| + 3 sigma + the margin in hand is 1.772 mV against 2 mV: met. The largest contributor is the HBT pair.
+- At 27 degC, |mean| + 3 sigma + the margin in hand is 1.873 mV against 2 mV: met. The largest contributor is the HBT pair.
+- At 60 degC, |mean| + 3 sigma + the margin in hand is 1.998 mV against 2 mV: met. The largest contributor is the HBT pair.
 
-The script picks 96 npn13G2 units a side, the fewest of 48, 64, 80, 96 that meets the limit at every temperature with the MOS sizes in the table, and the MOS pairs take 12,288 um2 of gate between them. The sink mirror and the comparator load stay over their share even at the largest size searched. At tens of nA a device stays in weak inversion for any channel up to the kit's 10 um, so its threshold mismatch reaches the output through a gm/ID near its ceiling, and only a longer stacked channel or source degeneration can lower it.
+The mirror's input-referred sigma is VT sqrt((gm/ID sigma_Vth)^2 + sigma_beta^2) for one unit, times sqrt(1/7 + 1/8) for the two groups. In weak inversion gm/ID = 1/(n VT), so the threshold part is sigma_Vth over n. gm/ID is read from the PMOS table at the unit's current density.
+
+The tail adds nothing because it feeds the shared emitter e. A change of its current scales both collector currents alike, while the trip is set by their ratio IA / IB = k alone, so its mismatch and its drift move neither side against the other.
+
+r_out at cd is bounded by hand from below. The mirror's output is 8 units of W 2 um, L 2 um (the shortest candidate) and the cascode is W 2 um, L 1 um, each at the driven side's current with its ro from an ngspice drain sweep. The cascode is taken as ro (1 + gm ro), as if the HBT collector were no better than the cascode's own ro. The clamp is left out, because it is a W 0.15 um, L 20 um diode at M6's gate voltage and carries about 1/500 of M6's current. The bound is 157 Mohm at 0 degC (mirror 405, cascode 257), 154 Mohm at 27 degC (mirror 445, cascode 236), 149 Mohm at 60 degC (mirror 488, cascode 214).
+
+Array and mirror
+----------------
+
+Each candidate is an array of N units a side (64, 80 or 96) with a 7:8 mirror of a unit that the kit's PCell accepts. A mirror whose row is wider than 150 um is rejected. The area is the array's outline plus the mirror's, both built with the primitives (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Mirror unit
+     - Area (um2)
+     - 0 degC (mV)
+     - 27 degC (mV)
+     - 60 degC (mV)
+     - Met
+   * - 64
+     - W 2 L 2
+     - 8,890
+     - 2.401
+     - 2.485
+     - 2.593
+     - no
+   * - 64
+     - W 4 L 2
+     - 9,020
+     - 2.142
+     - 2.238
+     - 2.360
+     - no
+   * - 64
+     - W 2 L 4
+     - 9,179
+     - 2.105
+     - 2.208
+     - 2.335
+     - no
+   * - 64
+     - W 8 L 2
+     - 9,279
+     - 1.984
+     - 2.091
+     - 2.225
+     - no
+   * - 64
+     - W 4 L 4
+     - 9,377
+     - 1.974
+     - 2.083
+     - 2.218
+     - no
+   * - 64
+     - W 10 L 2
+     - 9,409
+     - 1.950
+     - 2.060
+     - 2.196
+     - no
+   * - 64
+     - W 8 L 4
+     - 9,772
+     - 1.893
+     - 2.008
+     - 2.150
+     - no
+   * - 64
+     - W 10 L 4
+     - 9,970
+     - 1.875
+     - 1.992
+     - 2.135
+     - no
+   * - 80
+     - W 2 L 2
+     - 10,901
+     - 2.315
+     - 2.386
+     - 2.476
+     - no
+   * - 80
+     - W 4 L 2
+     - 11,031
+     - 2.041
+     - 2.123
+     - 2.227
+     - no
+   * - 80
+     - W 2 L 4
+     - 11,190
+     - 2.002
+     - 2.090
+     - 2.200
+     - no
+   * - 80
+     - W 8 L 2
+     - 11,291
+     - 1.871
+     - 1.964
+     - 2.080
+     - no
+   * - 80
+     - W 4 L 4
+     - 11,388
+     - 1.860
+     - 1.955
+     - 2.073
+     - no
+   * - 80
+     - W 10 L 2
+     - 11,420
+     - 1.834
+     - 1.929
+     - 2.049
+     - no
+   * - 80
+     - W 8 L 4
+     - 11,783
+     - 1.772
+     - 1.873
+     - 1.998
+     - yes
+   * - 80
+     - W 10 L 4
+     - 11,981
+     - 1.752
+     - 1.855
+     - 1.981
+     - yes
+   * - 96
+     - W 2 L 2
+     - 12,912
+     - 2.255
+     - 2.316
+     - 2.394
+     - no
+   * - 96
+     - W 4 L 2
+     - 13,042
+     - 1.969
+     - 2.041
+     - 2.133
+     - no
+   * - 96
+     - W 2 L 4
+     - 13,201
+     - 1.928
+     - 2.006
+     - 2.104
+     - no
+   * - 96
+     - W 8 L 2
+     - 13,302
+     - 1.790
+     - 1.872
+     - 1.976
+     - yes
+   * - 96
+     - W 4 L 4
+     - 13,399
+     - 1.778
+     - 1.862
+     - 1.968
+     - yes
+   * - 96
+     - W 10 L 2
+     - 13,432
+     - 1.750
+     - 1.835
+     - 1.942
+     - yes
+   * - 96
+     - W 8 L 4
+     - 13,794
+     - 1.683
+     - 1.774
+     - 1.887
+     - yes
+   * - 96
+     - W 10 L 4
+     - 13,992
+     - 1.662
+     - 1.755
+     - 1.869
+     - yes
+
+The pick is 80 npn13G2 units a side and a 7:8 mirror of W 8 um, L 4 um, the least layout area (11,783 um2 of array and mirror outline) among the candidates that meet the budget at every temperature.
+The pick matches levelwake/blocks/wur.py (80 units a side, mirror unit W 8u L 4u).
+
+Decision delay and ripple
+-------------------------
+
+The block netlist is simulated at slow_hot and slow_cold from a supply ramp of 0 V to vdd in 10 us, because the self-biased reference has a zero-current state and a bare operating point is unreliable. After 1 ms of settling, rf is driven from 50 ohm with a 1 MHz carrier of 35.6 mV open-circuit peak (-25 dBm available). An ideal source holds br at v(vb) less a value chosen from two settling runs, so that v(bd) - v(br) sits at -2 mV against the signal. The delay runs from the carrier's start to out crossing vdd/2. The ripple is the peak-to-peak of v(cd) less its one-period moving average over the five carrier periods before the trip (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``). The delay must stay within half of the 75 us at which a bit is sampled, and the ripple within half of n VT of the gain stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v(bd) - v(br) (mV)
+     - e (V)
+     - Delay (us)
+     - Limit (us)
+     - Ripple (mV pp)
+     - Limit (mV pp)
+   * - slow_cold
+     - -2.000
+     - 0.174
+     - 7.0
+     - 37.5
+     - 38.6
+     - 14.4
+   * - slow_hot
+     - -2.000
+     - 0.212
+     - 7.4
+     - 37.5
+     - 50.0
+     - 17.8
+
+- At slow_cold the decision delay of 7.0 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 38.6 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.5 pF (cap_cmim about 66 um square) at the present cascodes and tail.
+- At slow_hot the decision delay of 7.4 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 50.0 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.7 pF (cap_cmim about 67 um square) at the present cascodes and tail.
+
+Area
+----
+
+The primitives are built at the sizes of levelwake/blocks/wur.py and their outlines are read from the built cells (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``). MIM is counted at 1.5 fF/um2. The bias and comparator MOS devices of tests/cases/wur_reference.spice are counted by gate area times an overhead for diffusion, contacts and spacing. Note that MIM can sit over the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Basis
+     - Area (um2)
+   * - wur_pair
+     - 133.9 x 77.3 um outline
+     - 10,350
+   * - wur_mirror
+     - 98.9 x 14.5 um outline
+     - 1,433
+   * - wur_rb
+     - 73.8 x 31.1 um outline
+     - 2,293
+   * - wur_rref
+     - 73.8 x 59.1 um outline
+     - 4,359
+   * - bias and comparator MOS
+     - 504 um2 of gate x 4
+     - 2,016
+   * - cascode-bias rhigh
+     - 150 um2 drawn x 4
+     - 600
+   * - Qb
+     - 1 npn13G2 unit at the array's pitch
+     - 53
+   * - routing allowance
+     - 25% of the devices
+     - 5,276
+   * - device level, total
+     - 
+     - 26,381
+   * - Cf, emitter filter
+     - 8 pF at 1.5 fF/um2
+     - 5,333
+   * - Cc, rf to bd
+     - 4 pF at 1.5 fF/um2
+     - 2,667
+   * - Cc', br to vss
+     - 4 pF at 1.5 fF/um2
+     - 2,667
+   * - collector filters, 2 x 2.4 pF
+     - 4.8 pF at 1.5 fF/um2
+     - 3,200
+   * - MIM, total
+     - 
+     - 13,867
+   * - block, MIM over the devices
+     - 
+     - 26,381
+   * - block, MIM beside the devices
+     - 
+     - 40,248
+
+With the MIM capacitors over the devices the block needs 26,381 um2 and DOES NOT FIT in 22,500 um2. Beside the devices it would need 40,248 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
 
 Extrapolation
 -------------
 
-The npn13G2 units run at 360 mV to 561 mV of VBE between 0.2 nA and 2 nA a unit over the corners, below the 0.65 V to 0.96 V for which the kit states its model. The mismatch, the current gain and the rectification of the detector are therefore extrapolated from the model.
+The npn13G2 units run at 0.36 V to 0.63 V of VBE between 0.2 nA and 40 nA a unit over the corners, below the 0.65 V to 0.96 V for which the kit states its model. The mismatch, the current gain and the rectification of the detector are therefore extrapolated from the model.
 
 npn13G2 unit
 ------------
 
-One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage.
+One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +388,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 74.43
      - 6.084
      - 329
+   * - typical
+     - 40
+     - 580.2
+     - 1530.35
+     - 73.868
+     - 542
    * - slow_cold
      - 0.2
      - 505.9
@@ -125,6 +418,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 86.37
      - 8.197
      - 244
+   * - slow_cold
+     - 40
+     - 633.0
+     - 1636.01
+     - 105.058
+     - 381
    * - slow_hot
      - 0.2
      - 375.5
@@ -149,6 +448,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 67.36
      - 10.601
      - 189
+   * - slow_hot
+     - 40
+     - 532.1
+     - 1371.32
+     - 149.755
+     - 267
    * - fast_hot
      - 0.2
      - 359.7
@@ -173,6 +478,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 66.76
      - 4.384
      - 456
+   * - fast_hot
+     - 40
+     - 516.4
+     - 1359.29
+     - 50.403
+     - 794
    * - fast_cold
      - 0.2
      - 493.1
@@ -197,6 +508,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 83.89
      - 3.695
      - 541
+   * - fast_cold
+     - 40
+     - 620.2
+     - 1689.85
+     - 35.720
+     - 1120
    * - typical_0c
      - 0.2
      - 498.6
@@ -221,6 +538,12 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 82.00
      - 5.423
      - 369
+   * - typical_0c
+     - 40
+     - 625.7
+     - 1651.60
+     - 61.751
+     - 648
    * - typical_60c
      - 0.2
      - 366.6
@@ -245,11 +568,17 @@ One npn13G2 with Nx = 1, collector at half the supply, swept in its base voltage
      - 67.14
      - 6.755
      - 296
+   * - typical_60c
+     - 40
+     - 523.2
+     - 1366.86
+     - 87.600
+     - 457
 
 gm/ID
 -----
 
-gm/ID of each device, 2 um wide and swept in its gate with the drain at half the supply, at the typical corner and three current densities from weak to strong inversion.
+gm/ID of each device, 2 um wide and swept in its gate with the drain at half the supply, at the typical corner and three current densities from weak to strong inversion (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1

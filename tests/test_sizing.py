@@ -11,12 +11,15 @@ import pytest
 
 from levelwake import LevelwakeError
 from levelwake.kit import model_dir
-from levelwake.sizing import mc
-from levelwake.sizing.corners import Corner, read_corners, typical_at
+from levelwake.sizing import area, mc, transient
+from levelwake.sizing.corners import read_corners, typical_at
 from levelwake.sizing.mismatch import MosMismatch, read_mismatch
-from levelwake.sizing.offset import (Budget, Contributor, Size, budget_met, current_mismatch, hbt_pair_sigma,
-                                     largest, thermal_voltage, total)
-from levelwake.sizing.sweep import (Job, gm_id_at, hbt_table, mos_table, parse_wrdata, read_table, run_job)
+from levelwake.sizing.offset import (Budget, Candidate, Contributor, Operating, Size, budget_met, current_mismatch,
+                                     first_stage_gm, hbt_pair_sigma, judge, largest, least_area, mirror_terms,
+                                     thermal_voltage, total)
+from levelwake.sizing.report import frozen_check
+from levelwake.sizing.sweep import (Job, gm_id_at, hbt_at, hbt_table, mos_table, output_ohm, parse_wrdata,
+                                    read_table, run_job)
 
 ROOT = Path(__file__).resolve().parents[1]
 MISMATCH_FILES = ("sg13g2_moslv_mismatch.lib", "sg13g2_hbt_mod_mismatch.lib", "resistors_mod_mismatch.lib",
@@ -57,7 +60,7 @@ def edit(path, old, new):
 def sizing(*arguments):
     command = [sys.executable, "-m", "levelwake.sizing", *map(str, arguments)]
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1500)
     print(f"exit {result.returncode}", flush=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
@@ -347,18 +350,225 @@ def test_run_refuses_sample_count(monkeypatch, samples):
     assert calls == []
 
 
+# Check the mirror term by hand
+
+def test_mirror_term_by_hand():
+    pmos = MosMismatch(0.0022, 0.0033, 0, 0)
+    threshold, factor = mirror_terms(8, 4, 30, pmos, 27)
+    direct = thermal_voltage(27) * math.sqrt((30 * 0.0022) ** 2 + 0.0033 ** 2) / math.sqrt(32) * math.sqrt(1 / 7 + 1 / 8)
+    print(f"mirror 7:8 of W 8 L 4 at gm/ID 30: {math.hypot(threshold, factor) * 1e6:.2f} uV, direct "
+          f"{direct * 1e6:.2f} uV", flush=True)
+    assert math.hypot(threshold, factor) == pytest.approx(direct, rel=1e-9)
+    assert threshold == pytest.approx(thermal_voltage(27) * 30 * 0.0022 / math.sqrt(32) * math.sqrt(15 / 56),
+                                      rel=1e-9)
+    assert threshold == pytest.approx(155.4e-6, rel=0.01)
+
+
+def test_mirror_term_with_edges():
+    pmos = read_mismatch().pmos
+    threshold, factor = mirror_terms(2, 2, 30, pmos, 27)
+    bare = mirror_terms(2, 2, 30, dataclasses.replace(pmos, width_m=0, length_m=0), 27)
+    assert threshold == bare[0]
+    assert factor > bare[1]
+
+
+def test_first_stage_gm_by_hand():
+    operating = Operating()
+    driven, replica = operating.side_currents()
+    assert driven / replica == pytest.approx(8 / 7)
+    assert driven + replica == pytest.approx(160e-9)
+    assert first_stage_gm(operating, 27) == pytest.approx(8 / 15 * 160e-9 / thermal_voltage(27), rel=1e-12)
+
+
+# Pick the array and the mirror
+
+def candidate(units, area_um2, sigma_v, temps=(0, 27, 60)):
+    return Candidate(units, Size(8, 4), area_um2, [Contributor("pair", {temp: sigma_v for temp in temps})])
+
+
+def test_pick_at_the_edge_of_the_budget():
+    budget = Budget()
+    edge = budget.sigma_v
+    temps = (0, 27, 60)
+    just = judge(candidate(80, 1000, edge - 1e-9), temps, budget)
+    print(f"edge sigma {edge * 1e3:.6f} mV: just under {just.met}, worst {just.worst_v[27] * 1e3:.6f} mV", flush=True)
+    assert just.met
+    assert just.worst_v[27] == pytest.approx(2e-3, abs=1e-8)
+
+    # Step past the edge at one temperature only
+    over = Candidate(80, Size(8, 4), 1000, [Contributor("pair", {0: edge - 1e-9, 27: edge - 1e-9, 60: edge + 1e-9})])
+    assert not judge(over, temps, budget).met
+    assert least_area([over, just]) is just
+
+
+def test_least_area_in_either_order():
+    budget = Budget()
+    small = judge(candidate(64, 900, 0.3e-3), (27,), budget)
+    large = judge(candidate(96, 1100, 0.3e-3), (27,), budget)
+    assert least_area([small, large]) is small
+    assert least_area([large, small]) is small
+
+    # A smaller candidate that fails is passed over in either order
+    failing = judge(candidate(64, 500, 0.6e-3), (27,), budget)
+    assert least_area([failing, large]) is large
+    assert least_area([large, failing]) is large
+
+
+def test_least_area_tie_goes_to_the_first():
+    budget = Budget()
+    first = judge(candidate(80, 1000, 0.3e-3), (27,), budget)
+    second = judge(candidate(96, 1000, 0.3e-3), (27,), budget)
+    assert least_area([first, second]) is first
+    assert least_area([second, first]) is second
+
+
+def test_no_candidate_meets():
+    failing = judge(candidate(96, 1000, 1e-3), (27,), Budget())
+    with pytest.raises(LevelwakeError, match="no array and mirror"):
+        least_area([failing])
+
+
+def test_frozen_sizes():
+    frozen = frozen_check(Candidate(80, Size(8, 4), 0, []))
+    print(frozen["line"], flush=True)
+    assert frozen["match"]
+    other = frozen_check(Candidate(96, Size(8, 4), 0, []))
+    assert not other["match"]
+    assert "DIFFERS" in other["line"]
+
+
+# Read the HBT and drain-sweep tables
+
+def test_hbt_at_interpolates_in_log_current():
+    table = [{"ic_na": 1.0, "vbe_mv": 400.0, "beta": 100.0}, {"ic_na": 4.0, "vbe_mv": 436.0, "beta": 160.0}]
+    row = hbt_at(table, 2.0)
+    assert row["vbe_mv"] == pytest.approx(418.0)
+    assert row["beta"] == pytest.approx(130.0)
+    assert hbt_at(list(reversed(table)), 2.0) == row
+    for current in (0.99, 4.01):
+        with pytest.raises(LevelwakeError, match="outside the HBT table"):
+            hbt_at(table, current)
+
+
+def test_output_resistance():
+    rows = [[0.3, 80e-9], [0.4, 81e-9], [0.5, 82e-9]]
+    assert output_ohm(rows) == pytest.approx(100e6)
+    assert output_ohm(list(reversed(rows))) == pytest.approx(100e6)
+    with pytest.raises(LevelwakeError, match="no change of current"):
+        output_ohm([[0.3, 80e-9], [0.5, 80e-9]])
+
+
+# Measure the transient
+
+def wave(times, out, cd):
+    columns = {"time": times, "v(out)": out, "v(xdut.cd)": cd}
+    for probe in transient.PROBES:
+        columns.setdefault(probe, [0.0] * len(times))
+    return columns
+
+
+def test_crossing_and_ripple_by_hand():
+    step = 1e-8
+    times = [index * step for index in range(2001)]
+    cd = [0.5 - 100 * time + 0.01 * math.sin(2 * math.pi * 1e6 * time) for time in times]
+    out = [0.0 if time < 15e-6 else 1.0 for time in times]
+    found = wave(times, out, cd)
+    trip = transient.crossing(found, "v(out)", 0.5, 1e-6)
+    assert 14.99e-6 < trip < 15.01e-6
+    ripple = transient.ripple(found, "v(xdut.cd)", trip)
+    print(f"ripple of a 10 mV sine on a ramp: {ripple * 1e3:.3f} mV peak to peak", flush=True)
+    assert ripple == pytest.approx(0.02, rel=0.02)
+
+
+def test_missing_trip():
+    times = [index * 1e-7 for index in range(100)]
+    found = wave(times, [0.0] * 100, [0.5] * 100)
+    with pytest.raises(LevelwakeError, match="never crosses"):
+        transient.crossing(found, "v(out)", 0.54, 0)
+
+
+def test_ripple_window_before_the_wave():
+    times = [index * 1e-7 for index in range(30)]
+    with pytest.raises(LevelwakeError, match="too late"):
+        transient.ripple(wave(times, [0.0] * 30, [0.5] * 30), "v(xdut.cd)", 2e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1e-6 0 1e-6 0.5 1e-6 x 1e-6 0 1e-6 0 1e-6 0.2\n" * 3, "not numeric"),
+    ("1e-6 0 1e-6 0.5\n" * 3, "has 4 columns, not 12"),
+    ("".join(f"{t} 0 {t} 0 {t + 1e-9} 0 {t} 0 {t} 0 {t} 0\n" for t in (1e-6, 2e-6, 3e-6)), "different times"),
+    ("".join(f"{t} 0 {t} 0 {t} 0 {t} 0 {t} 0 {t} 0\n" for t in (1e-6, 1e-6, 3e-6)), "does not rise"),
+], ids=["garbled", "columns", "times", "order"])
+def test_bad_wave(text, message):
+    with pytest.raises(LevelwakeError, match=message):
+        transient.read_wave(text)
+
+
+def test_probed_difference_off():
+    good = transient.Result("slow_hot", -1e-3, -2.04e-3, 8e-6, 0.02, 0.2)
+    assert transient.check_probed([good]) == [good]
+    bad = transient.Result("slow_cold", -1e-3, -2.06e-3, 8e-6, 0.02, 0.2)
+    with pytest.raises(LevelwakeError, match="slow_cold: the probed difference is -2.060 mV"):
+        transient.check_probed([good, bad])
+
+
+def test_block_missing(corners, tmp_path):
+    with pytest.raises(LevelwakeError, match="is missing"):
+        transient.simulate(corners[:1], tmp_path, block=tmp_path / "wur.spice")
+
+
+def test_ngspice_failure(corners, tmp_path):
+    block = tmp_path / "wur.spice"
+    block.write_text(".subckt wur rf out br vdd vss\nr1 rf vss 1k\n.ends wur\n")
+    slow = next(corner for corner in corners if corner.name == "slow_hot")
+    print(f"slow_hot corner: res {slow.res}, cap {slow.cap}", flush=True)
+    assert (slow.res, slow.cap) == ("wcs", "wcs")
+    with pytest.raises(LevelwakeError, match="ngspice failed"):
+        transient.run_deck(tmp_path / "run", transient.deck(slow, block, -2e-3, False))
+
+
+# Add up the area
+
+def test_pair_pattern():
+    from levelwake.blocks.wur import PRIMITIVES
+    assert area.pair_pattern(80) == PRIMITIVES["wur_pair"][1]["pattern"]
+    assert area.pair_pattern(96).count("A") == 96
+    with pytest.raises(LevelwakeError, match="rows of eight"):
+        area.pair_pattern(84)
+
+
+def test_reference_devices():
+    mos, resistors, hbts = area.reference_devices(ROOT / area.REFERENCE)
+    print(f"reference netlist: {mos:.2f} um2 of MOS gate, {resistors:.1f} um2 of rhigh, {hbts} HBT", flush=True)
+    assert resistors == pytest.approx(150)
+    assert hbts == 1
+    assert mos > 8 * 16
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read the reference netlist"),
+    ("* nothing\n", "no .subckt wur"),
+    (".subckt wur a b\nr1 a b 1k\n.ends wur\n", "no plain MOS"),
+], ids=["missing", "no_subckt", "no_mos"])
+def test_bad_reference(tmp_path, content, message):
+    path = tmp_path / "wur_reference.spice"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(LevelwakeError, match=message):
+        area.reference_devices(path)
+
+
 # Run the command line
 
 def test_command_line(tmp_path):
-    output = sizing("wur", "--folder", tmp_path / "sizing")
-    for phrase in ("HBT pair", "sink mirror", "comparator input pair", "comparator load",
-                   "base resistors x base current", "base-current mismatch", "total", "extrapolated"):
-        assert phrase in output, f"the report lacks {phrase!r}"
-
-
-def test_command_line_rst(tmp_path):
     report = tmp_path / "sizing.rst"
-    sizing("wur", "--folder", tmp_path / "sizing", "--rst", report)
+    output = sizing("wur", "--folder", tmp_path / "sizing", "--rst", report)
+    for phrase in ("HBT pair", "mirror threshold", "mirror current factor", "Rb x base current",
+                   "gain stage / first-stage gain", "total", "The tail adds nothing", "slow_hot", "slow_cold",
+                   "block, MIM over the devices", "extrapolated"):
+        assert phrase in output, f"the report lacks {phrase!r}"
     text = report.read_text()
     assert text.startswith("Sizing report\n")
-    assert f"written by ``python -m levelwake.sizing wur --rst {report}``" in text
+    assert f"``python -m levelwake.sizing wur --rst {report}``" in text
+    assert ".. include:: sizing_mc.rst" in text
+    assert "12,288 um2" in text

@@ -16,6 +16,8 @@ class Corner:
     hbt: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 def read_corners(path=LIMITS):
@@ -28,7 +30,8 @@ def read_corners(path=LIMITS):
     for entry in limits.get("corner", []):
         try:
             corners.append(Corner(entry["name"], entry["process"], entry["hbt"], float(entry["vdd"]),
-                                  float(entry["temp"])))
+                                  float(entry["temp"]), entry.get("res", entry["hbt"]),
+                                  entry.get("cap", entry["hbt"])))
         except (KeyError, TypeError, ValueError) as error:
             raise LevelwakeError(f"corner {entry.get('name', '?')} in {path} lacks {error}") from None
     if not corners:
@@ -39,7 +42,8 @@ def read_corners(path=LIMITS):
     offset = next((row for row in limits.get("spec", []) if row.get("name") == "offset"), {})
     for temp in offset.get("at", {}).get("temp", []):
         if float(temp) != typical.temp:
-            corners.append(Corner(f"typical_{int(temp)}c", typical.process, typical.hbt, typical.vdd, float(temp)))
+            corners.append(Corner(f"typical_{int(temp)}c", typical.process, typical.hbt, typical.vdd, float(temp),
+                                  typical.res, typical.cap))
     return corners
 
 

@@ -1,50 +1,72 @@
-"""Pelgrom prediction of the detector's offset, referred to det - ref."""
+"""Pelgrom prediction of the detector's offset, referred to v(bd) - v(br)."""
 
 import math
 from dataclasses import dataclass, field
 
 from levelwake import LevelwakeError
-from levelwake.sizing.sweep import LENGTHS_UM, gm_id_at
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-UNITS_PER_SIDE = (48, 64, 80, 96)
-WIDTHS_UM = (0.5, 1, 2, 4, 8)
-UNIT_COUNTS = (1, 2, 4, 8, 16, 32)
+UNITS_PER_SIDE = (64, 80, 96)
+MIRROR_WIDTHS_UM = (2, 4, 8, 10)
+MIRROR_LENGTHS_UM = (2, 4, 8)
+MIRROR_RATIO = (7, 8)
+ROW_LIMIT_UM = 150.0
 
 
 @dataclass(frozen=True)
 class Operating:
     """Currents and values of the detector that the offset depends on."""
-    sink_a: float = 30e-9
-    comparator_a: float = 25e-9
-    base_resistor_ohm: float = 500e3
+    tail_a: float = 160e-9
+    reference_a: float = 20e-9
+    base_resistor_ohm: float = 1.0e6
     base_resistor_model: str = "rhigh"
     base_resistor_w_um: float = 0.5
-    base_resistor_l_um: float = 10.0
-    base_resistor_units: int = 38
+    base_resistor_l_um: float = 21.25
+    base_resistor_units: int = 16
+    gain_width_um: float = 4.0
+    gain_length_um: float = 1.0
+    sink_width_um: float = 0.15
+    sink_length_um: float = 8.0
+    sink_stack: int = 2
+    reference_width_um: float = 2.0
+    reference_length_um: float = 8.0
+
+    @property
+    def ratio(self):
+        return MIRROR_RATIO[1] / MIRROR_RATIO[0]
+
+    def side_currents(self):
+        """Collector currents of the driven and the replica side at the trip, where IA = k IB."""
+        replica = self.tail_a / (1 + self.ratio)
+        return self.ratio * replica, replica
+
+    @property
+    def sink_a(self):
+        """The gain stage's sink, a weak-inversion copy of the reference scaled by W/L."""
+        return self.reference_a * (self.sink_width_um / (self.sink_stack * self.sink_length_um)) / (
+            self.reference_width_um / self.reference_length_um)
 
 
 @dataclass(frozen=True)
 class Budget:
-    """The offset limit and what the plan keeps aside from it, all in volts."""
+    """The offset limit and what is kept aside from it, all in volts."""
     limit_v: float = 2e-3
     mean_v: float = 0.15e-3
     in_hand_v: float = 0.4e-3
-    others_v: float = 0.15e-3
 
     @property
     def sigma_v(self):
         return (self.limit_v - self.mean_v - self.in_hand_v) / 3
 
 
-@dataclass
+@dataclass(frozen=True)
 class Size:
     width_um: float
     length_um: float
-    units: int
+    units: int = 1
 
     @property
     def area_um2(self):
@@ -58,9 +80,7 @@ class Size:
 class Contributor:
     name: str
     sigma_v: dict = field(default_factory=dict)
-    size: object = None
     note: str = ""
-    met: bool = True
 
 
 def thermal_voltage(temp_c):
@@ -74,13 +94,77 @@ def hbt_pair_sigma(units_per_side, area_sigma, temp_c):
     return thermal_voltage(temp_c) * area_sigma * math.sqrt(2 / units_per_side)
 
 
-def current_mismatch(size, gm_id, mismatch):
-    """Relative sigma of the difference of two devices' currents at equal gate voltage."""
+def device_variance(size, gm_id, mismatch):
+    """Variance of one device's relative current at a fixed gate voltage."""
     area = size.area_um2
-    parts = ((gm_id * mismatch.vth_v_um / math.sqrt(area)) ** 2 + (mismatch.beta_um / math.sqrt(area)) ** 2
-             + (mismatch.width_m / (size.width_um * 1e-6)) ** 2 / size.units
-             + (mismatch.length_m / (size.length_um * 1e-6)) ** 2 / size.units)
-    return math.sqrt(2 * parts)
+    if area <= 0:
+        raise LevelwakeError(f"a device of {size} has no gate area")
+    return ((gm_id * mismatch.vth_v_um) ** 2 / area + mismatch.beta_um ** 2 / area
+            + (mismatch.width_m / (size.width_um * 1e-6)) ** 2 / size.units
+            + (mismatch.length_m / (size.length_um * 1e-6)) ** 2 / size.units)
+
+
+def current_mismatch(size, gm_id, mismatch):
+    """Relative sigma of the difference of two equal devices' currents at equal gate voltage."""
+    return math.sqrt(2 * device_variance(size, gm_id, mismatch))
+
+
+def mirror_terms(width_um, length_um, gm_id, mismatch, temp_c, ratio=MIRROR_RATIO):
+    """Threshold and current-factor parts of the mirror's offset, referred to the pair as VT dI/I.
+
+    Each unit draws its own threshold and current factor, so the ratio of a group of a units to one of b
+    units has the relative sigma of one unit times sqrt(1/a + 1/b).
+    """
+    area = width_um * length_um
+    if area <= 0:
+        raise LevelwakeError(f"a mirror unit of W {width_um} um, L {length_um} um has no gate area")
+    groups = math.sqrt(sum(1 / count for count in ratio))
+    scale = thermal_voltage(temp_c) * groups / math.sqrt(area)
+    edges = math.sqrt((mismatch.width_m / (width_um * 1e-6)) ** 2 + (mismatch.length_m / (length_um * 1e-6)) ** 2)
+    threshold = scale * gm_id * mismatch.vth_v_um
+    factor = math.sqrt((scale * mismatch.beta_um) ** 2 + (thermal_voltage(temp_c) * groups * edges) ** 2)
+    return threshold, factor
+
+
+def resistor_unit(resistor, width_um, length_um):
+    """Relative sigma of one resistor unit from its sheet, width and length deviations."""
+    return math.sqrt(resistor["sheet"] ** 2 + (resistor["width_um"] / width_um) ** 2
+                     + (resistor["length_um"] / length_um) ** 2)
+
+
+def base_resistor_sigma(operating, resistor, beta):
+    """Rb times the base current: each side's drop moves with its own Rb."""
+    unit = resistor_unit(resistor, operating.base_resistor_w_um, operating.base_resistor_l_um)
+    relative = math.sqrt(2) * unit / math.sqrt(operating.base_resistor_units)
+    base_current = operating.tail_a / 2 / beta
+    return base_current * operating.base_resistor_ohm * relative
+
+
+def first_stage_gm(operating, temp_c):
+    """Net current into cd per volt of v(bd) - v(br) at the trip.
+
+    With a shared tail, dIA/dv = IA IB / (IT VT) and IB moves the other way, and the mirror returns k times
+    the replica's change, so the net current is (1 + k) times the driven side's change.
+    """
+    driven, replica = operating.side_currents()
+    return (1 + operating.ratio) * driven * replica / (operating.tail_a * thermal_voltage(temp_c))
+
+
+def gain_stage_sigma(operating, gm_id_gain, gm_id_sink, gm_id_reference, mismatch, output_ohm, temp_c):
+    """The gain stage's input-referred offset at cd, divided by the first stage's gain to v(bd) - v(br)."""
+    gain = Size(operating.gain_width_um, operating.gain_length_um)
+    sink = Size(operating.sink_width_um, operating.sink_length_um * operating.sink_stack)
+    reference = Size(operating.reference_width_um, operating.reference_length_um)
+    own = math.sqrt(device_variance(gain, gm_id_gain, mismatch.pmos)) / gm_id_gain
+    sink_relative = math.sqrt(device_variance(sink, gm_id_sink, mismatch.nmos)
+                              + device_variance(reference, gm_id_reference, mismatch.nmos))
+    at_cd = math.sqrt(own ** 2 + (sink_relative / gm_id_gain) ** 2)
+    first_gain = first_stage_gm(operating, temp_c) * output_ohm
+    return at_cd / first_gain, at_cd, first_gain
+
+
+def total(contributors, temp_c):
+    return math.sqrt(sum(contributor.sigma_v[temp_c] ** 2 for contributor in contributors))
 
 
 def largest(contributors, temp_c):
@@ -94,96 +178,36 @@ def largest(contributors, temp_c):
     return best
 
 
-def total(contributors, temp_c):
-    return math.sqrt(sum(contributor.sigma_v[temp_c] ** 2 for contributor in contributors))
-
-
 def budget_met(sigma_v, budget):
     """|mean| + 3 sigma with the mean and the margin kept in hand, against the limit."""
     worst = budget.mean_v + 3 * sigma_v + budget.in_hand_v
     return worst <= budget.limit_v, worst
 
 
-def _pick(name, sigma_of, share_v, temps):
-    """The smallest gate area whose sigma stays within its share at every temperature, else the lowest sigma."""
-    best, best_sigma, closest, closest_sigma = None, None, None, None
-    for length in LENGTHS_UM:
-        for width in WIDTHS_UM:
-            for units in UNIT_COUNTS:
-                size = Size(width, length, units)
-                try:
-                    sigmas = {temp: sigma_of(size, temp) for temp in temps}
-                except LevelwakeError:
-                    continue
-                worst = max(sigmas.values())
-                if worst <= share_v and (best is None or size.area_um2 < best.area_um2):
-                    best, best_sigma = size, sigmas
-                if closest is None or worst < max(closest_sigma.values()):
-                    closest, closest_sigma = size, sigmas
-    if closest is None:
-        raise LevelwakeError(f"no size in the search has a gm/ID table point for {name}")
+@dataclass
+class Candidate:
+    """One choice of array and mirror, with its layout area and its contributors."""
+    units: int
+    mirror: Size
+    area_um2: float
+    contributors: list
+    met: bool = False
+    worst_v: dict = field(default_factory=dict)
+
+
+def judge(candidate, temps, budget):
+    candidate.worst_v = {temp: budget_met(total(candidate.contributors, temp), budget)[1] for temp in temps}
+    candidate.met = all(budget_met(total(candidate.contributors, temp), budget)[0] for temp in temps)
+    return candidate
+
+
+def least_area(candidates):
+    """The candidate of least area among those that meet the budget; ties go to the first listed."""
+    best = None
+    for candidate in candidates:
+        if candidate.met and (best is None or candidate.area_um2 < best.area_um2):
+            best = candidate
     if best is None:
-        return Contributor(name, closest_sigma, closest, met=False)
-    return Contributor(name, best_sigma, best)
-
-
-def predict(tables, beta, mismatch, temps, operating=Operating(), budget=Budget(), units_per_side=None):
-    """Every contributor of the offset at each temperature, with the sizes picked for the budget.
-
-    tables(device, length_um, temp_c) gives the gm/ID table of a device and beta(temp_c) the current
-    gain of an npn13G2 unit at its share of the sink current.
-    """
-    share = budget.others_v / math.sqrt(3)
-    gm_id = {}
-
-    def gm_of(device, size, current, temp):
-        key = (device, size.length_um, temp, round(current / (size.width_um * size.units), 18))
-        if key not in gm_id:
-            gm_id[key] = gm_id_at(tables(device, size.length_um, temp), current / (size.width_um * size.units))
-        return gm_id[key]
-
-    def sink(size, temp):
-        ratio = current_mismatch(size, gm_of("nmos", size, operating.sink_a, temp), mismatch.nmos)
-        return thermal_voltage(temp) * ratio
-
-    def input_pair(size, temp):
-        gm = gm_of("pmos", size, operating.comparator_a, temp)
-        return current_mismatch(size, gm, mismatch.pmos) / gm
-
-    def load(size, temp, pair):
-        gm_load = gm_of("nmos", size, operating.comparator_a, temp)
-        gm_pair = gm_of("pmos", pair, operating.comparator_a, temp)
-        return current_mismatch(size, gm_load, mismatch.nmos) / gm_pair
-
-    sink_term = _pick("sink mirror", sink, share, temps)
-    pair_term = _pick("comparator input pair", input_pair, share, temps)
-    load_term = _pick("comparator load", lambda size, temp: load(size, temp, pair_term.size), share, temps)
-    sink_term.note = f"NMOS, {operating.sink_a * 1e9:g} nA a side, output-referred as VT dI/I"
-    pair_term.note = f"PMOS, {operating.comparator_a * 1e9:g} nA a device, input-referred"
-    load_term.note = f"NMOS mirror, {operating.comparator_a * 1e9:g} nA a device, referred through the pair's gm"
-
-    # Base resistors: each unit of a rhigh chain draws its own sheet, width and length deviation
-    resistor = mismatch.resistors[operating.base_resistor_model]
-    unit = math.sqrt(resistor["sheet"] ** 2 + (resistor["width_um"] / operating.base_resistor_w_um) ** 2
-                     + (resistor["length_um"] / operating.base_resistor_l_um) ** 2)
-    relative = math.sqrt(2) * unit / math.sqrt(operating.base_resistor_units)
-    resistors = Contributor("base resistors x base current", {},
-                            note=f"{operating.base_resistor_model}, {operating.base_resistor_ohm / 1e3:g} kohm "
-                                 f"of {operating.base_resistor_units} units a side")
-    base = Contributor("base-current mismatch", {},
-                       note="the kit draws no beta mismatch, so only the sink mismatch moves the base current")
-    for temp in temps:
-        base_current = operating.sink_a / (beta(temp) + 1)
-        resistors.sigma_v[temp] = base_current * operating.base_resistor_ohm * relative
-        sink_ratio = sink_term.sigma_v[temp] / thermal_voltage(temp)
-        base.sigma_v[temp] = base_current * operating.base_resistor_ohm * sink_ratio
-
-    others = [sink_term, pair_term, load_term, resistors, base]
-    choices = [units_per_side] if units_per_side else list(UNITS_PER_SIDE)
-    for count in choices:
-        pair = Contributor("HBT pair", {temp: hbt_pair_sigma(count, mismatch.hbt_area, temp) for temp in temps},
-                           Size(0, 0, count), f"{count} npn13G2 units a side, {mismatch.hbt_area:g} area sigma each")
-        everything = [pair] + others
-        if all(budget_met(total(everything, temp), budget)[0] for temp in temps) or count == choices[-1]:
-            return everything
-    raise LevelwakeError("internal: no unit count tried")
+        raise LevelwakeError("no array and mirror among the candidates meets the offset budget at every "
+                             "temperature")
+    return best

@@ -17,7 +17,7 @@ LENGTHS_UM = (1, 2, 4, 8)
 WIDTH_UM = 2
 STEP_V = 0.005
 SUBTHRESHOLD_V = 0.4
-HBT_CURRENTS_NA = (0.2, 0.4, 1.0, 2.0)
+HBT_CURRENTS_NA = (0.2, 0.4, 1.0, 2.0, 40.0)
 TIMEOUT = 600
 
 
@@ -28,6 +28,9 @@ class Job:
     length_um: float
     corner: object
     folder: str
+    width_um: float = 0
+    current_a: float = 0
+    drain_v: float = 0
 
 
 def _header(corner, library, section):
@@ -63,6 +66,39 @@ def hbt_deck(corner):
     return "\n".join(lines)
 
 
+def output_deck(job):
+    """A unit fed by an ideal current as a diode, and its copy swept in its drain."""
+    model = MOS[job.device]
+    corner = job.corner
+    size = f"w={job.width_um:g}u l={job.length_um:g}u ng=1"
+    lines = [f"* output resistance of {model}, w = {job.width_um:g} um, l = {job.length_um:g} um, "
+             f"corner {corner.name}"]
+    lines += _header(corner, "cornerMOSlv.lib", f"mos_{corner.process}")
+    if job.device == "nmos":
+        lines += [f"iref 0 g {job.current_a:g}", f"x0 g g 0 0 {model} {size}", f"vd d 0 {job.drain_v:g}",
+                  f"x1 d g 0 0 {model} {size}"]
+        sweep = f"dc vd {job.drain_v - 0.05:g} {job.drain_v + 0.05:g} 0.005"
+    else:
+        lines += [f"vs s 0 {corner.vdd:g}", f"iref g 0 {job.current_a:g}", f"x0 g g s s {model} {size}",
+                  f"vd d 0 {corner.vdd - job.drain_v:g}", f"x1 d g s s {model} {size}"]
+        sweep = f"dc vd {corner.vdd - job.drain_v - 0.05:g} {corner.vdd - job.drain_v + 0.05:g} 0.005"
+    lines += ["", ".control", "set num_threads=1", sweep, "wrdata sweep.dat abs(i(vd))", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def output_ohm(rows):
+    """Drain voltage over drain current change across the sweep."""
+    rows = sorted(rows)
+    (v0, i0), (v1, i1) = rows[0], rows[-1]
+    if i1 == i0:
+        raise LevelwakeError("the drain sweep shows no change of current")
+    return abs((v1 - v0) / (i1 - i0))
+
+
+DECKS = {"mos": lambda job: mos_deck(job.device, job.length_um, job.corner),
+         "hbt": lambda job: hbt_deck(job.corner), "ro": output_deck}
+
+
 def run_job(job):
     """Run one deck in its own folder and return its sweep columns."""
     folder = Path(job.folder)
@@ -70,7 +106,7 @@ def run_job(job):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = mos_deck(job.device, job.length_um, job.corner) if job.kind == "mos" else hbt_deck(job.corner)
+    deck = DECKS[job.kind](job)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
     try:
@@ -84,7 +120,7 @@ def run_job(job):
     data = folder / "sweep.dat"
     if result.returncode != 0 or not data.is_file():
         raise LevelwakeError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.log")
-    return parse_wrdata(data.read_text(), 2 if job.kind == "mos" else 4)
+    return parse_wrdata(data.read_text(), 4 if job.kind == "hbt" else 2)
 
 
 def parse_wrdata(text, columns):
@@ -155,10 +191,8 @@ def table_path(folder, job):
 def write_tables(corners, folder, workers=None):
     """Run every sweep, one ngspice thread each, and write one CSV table a device, length and corner."""
     jobs = jobs_for(corners, folder)
-    workers = workers or max(2, os.cpu_count() or 2)
-    print(f"sizing: {len(jobs)} ngspice sweeps on {workers} workers", flush=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(run_job, jobs))
+    print(f"sizing: {len(jobs)} ngspice sweeps", flush=True)
+    results = run_all(jobs, workers)
     for job, rows in zip(jobs, results):
         table = mos_table(rows) if job.kind == "mos" else hbt_table(rows)
         path = table_path(folder, job)
@@ -169,6 +203,25 @@ def write_tables(corners, folder, workers=None):
             writer.writerows(table)
     print(f"sizing: tables written to {Path(folder) / 'tables'}", flush=True)
     return jobs
+
+
+def run_all(jobs, workers=None):
+    """Run jobs in parallel, one ngspice thread and one folder each, and return their columns in order."""
+    workers = workers or max(2, os.cpu_count() or 2)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_job, jobs))
+
+
+def hbt_at(table, current_na):
+    """VBE and beta of a unit at a collector current, interpolated in ln IC between the table's rows."""
+    rows = sorted(table, key=lambda row: row["ic_na"])
+    for low, high in zip(rows, rows[1:]):
+        if low["ic_na"] <= current_na <= high["ic_na"]:
+            span = math.log(high["ic_na"]) - math.log(low["ic_na"])
+            fraction = 0.0 if span == 0 else (math.log(current_na) - math.log(low["ic_na"])) / span
+            return {key: low[key] + fraction * (high[key] - low[key]) for key in ("vbe_mv", "beta")}
+    raise LevelwakeError(f"{current_na:g} nA lies outside the HBT table's {rows[0]['ic_na']:g} nA to "
+                         f"{rows[-1]['ic_na']:g} nA")
 
 
 def read_table(path):

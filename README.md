@@ -2,12 +2,13 @@
 
 levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. All four are built: the npn13G2 pair `hbt_pair`, the MOS current mirror `mirror`, the MIM capacitor array `cap_array` and the poly resistor array `res_array`.
 
-The library will be proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven detector and its replica are matched arrays of npn13G2 emitter followers, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block is not built yet.
+The library is proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven and replica detectors are matched npn13G2 arrays that share one emitter, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block exists as a schematic with its offset bench. Its layout and its other benches are not built yet.
 
 ## What the machine needs
 
 - `PDK_ROOT` pointing at a folder that holds the `ihp-sg13g2` kit (CI uses `/opt/pdk`).
 - KLayout on `PATH`. levelwake runs the kit's PCells in it.
+- xschem on `PATH`, which netlists the block's schematic.
 - Python 3.10 or newer, with the `venv` module.
 - The sign-off tool `signoff`, installed on the machine and described by `signoff help`. Because it runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, and ngspice, `magic`, `netgen` and `ngspice` must be on `PATH` as well.
 
@@ -20,9 +21,9 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, runs the matching check on each of them, and runs `signoff run signoff/prim.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
+`make` creates `.venv`, installs levelwake into it together with gdstk, klayout, numpy and pytest from PyPI, builds the layout and SPICE netlist of every demo cell into `build/prim/`, runs the matching check on each of them, and runs `signoff run signoff/prim.toml`. It then builds the block's netlist `build/wur.spice` and runs `signoff run signoff/wur.toml`. Every package the project names is served by PyPI, and none is replaced by a substitute from another source. If `python3` is older than 3.10, name a newer interpreter with `PYTHON` (for example `make PYTHON=python3.11`).
 
-`make test` runs the unit tests with pytest and then the same build and sign-off, the comparisons of `make compare` and the sizing script. This is what CI runs, through `.ci/run`. That script installs make, python3-venv and git with apt-get, stops if klayout, signoff, magic, netgen or ngspice is missing, and prints `signoff/pending` before the run.
+`make test` builds `build/wur.spice`, runs the unit tests with pytest and then the same build and sign-off, the comparisons of `make compare` and the sizing script. This is what CI runs, through `.ci/run`. That script installs make, python3-venv and git with apt-get, stops if klayout, signoff, magic, netgen, ngspice or xschem is missing, and prints `signoff/pending` before the run.
 
 ## Reading the sign-off
 
@@ -36,9 +37,9 @@ The last line of a `signoff` run is its verdict.
 | `SIGNOFF FAIL` | A check failed that is not on the pending list. The exit status is 1. |
 | `SIGNOFF ERROR` | The configuration could not be read. The exit status is 2. |
 
-A check that cannot run, because of a missing file, a crash or a time-out, fails. Each run empties `build/signoff/prim/` first and then writes `report.json` there, with the verdict, the figures and every item, next to each tool's script and log.
+A check that cannot run, because of a missing file, a crash or a time-out, fails. Each run empties `build/signoff/prim/` (or `build/signoff/wur/`) first and then writes `report.json` there, with the verdict, the figures and every item, next to each tool's script and log.
 
-`signoff/pending` holds every open item of the project, one row each, with a key and then its reason. A key of the form `NAME:CHECK` or `NAME:CHECK:ITEM` names a check of the configuration `prim` or `wur`, and `*` stands for any name or item. For example, `wur:spec:startup` is the `startup` row of the detector's specification, and `wur:spec` holds every other row of it until the benches exist. Keys that begin with `levelwake:` are the project's own record of parts that are not built yet, such as `levelwake:fault:emitter_halved`, and `levelwake:miss:` rows list test cases that are known to fail. An open item is still run and printed. A row must be removed as soon as nothing under it fails. The pending list is locked along with the specification. Your copy may drop or narrow a row (a locked row that ends in `*`, such as `levelwake:miss:*`, lets you list items under it), and the only other row you may add is one whose reason begins with `tool:`.
+`signoff/pending` holds every open item of the project, one row each, with a key and then its reason. A key of the form `NAME:CHECK` or `NAME:CHECK:ITEM` names a check of the configuration `prim` or `wur`, and `*` stands for any name or item. For example, `wur:spec:startup` is the `startup` row of the detector's specification. Every row of it that has no bench yet stands under its own `wur:spec:ROW` key. Keys that begin with `levelwake:` are the project's own record of parts that are not built yet, such as `levelwake:fault:emitter_halved`, and `levelwake:miss:` rows list test cases that are known to fail. An open item is still run and printed. A row must be removed as soon as nothing under it fails. The pending list is locked along with the specification. Your copy may drop or narrow a row (a locked row that ends in `*`, such as `levelwake:miss:*`, lets you list items under it), and the only other row you may add is one whose reason begins with `tool:`.
 
 `make lock` runs `signoff lock`. It compares the copied specification files (`signoff/prim.limits.toml` and `signoff/wur.limits.toml`) with their locked originals and checks that every row of `signoff/pending` falls under a locked row. Never edit the two limits files, because a changed copy fails the lock.
 
@@ -46,20 +47,23 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, then `make compare` and `make sizing`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, builds `build/wur.spice` and runs `signoff run signoff/wur.toml`, then `make compare` and `make sizing`. |
+| `make wur` | Builds the block's primitives into `build/wur/` and netlists `schematics/wur.sch` with xschem into `build/wur.spice`. |
+| `make signoff-wur` | Runs `signoff run signoff/wur.toml` on the schematic. |
+| `make vth` | Runs the offset bench nominally at the typical corner at 0, 27 and 60 degC and rewrites `benches/wur_vth.csv`. |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off, then `make compare` and `make sizing`. |
 | `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's sheet values. |
 | `make drc` | Builds the demo cells and runs `signoff run signoff/prim.toml --only drc`. |
 | `make lvs` | The same with `--only lvs`. |
 | `make pex` | The same with `--only pex`. |
-| `make sizing` | Runs the gm/ID and npn13G2 sweeps and prints the offset prediction of the detector. |
+| `make sizing` | Runs the gm/ID and npn13G2 sweeps, predicts the detector's offset, simulates its decision delay and carrier ripple and prints the area table. |
 | `make mc N=500` | Runs the pair's Monte Carlo with N samples, compares it with the prediction and rewrites `doc/sizing_mc.rst` and `doc/sizing.rst`. |
 | `make lock` | Runs `signoff lock`. |
 | `make clean` | Removes `build/`. The environment in `.venv` is kept. |
 | `python -m levelwake.build hbt_abba --out build/prim/hbt_abba.gds` | Builds one demo cell and writes its subcircuit beside it (`build/prim/hbt_abba.spice`). |
 
-For now the sign-off targets act on the primitives only. Run the build command from the repository root with the environment's Python (`.venv/bin/python`, or `python` after `source .venv/bin/activate`). It makes the device cells in `build/run/CELL/` unless you give another folder with `--run-dir`.
+`make drc`, `make lvs` and `make pex` act on the primitives only, because the block has no layout yet. Run the build command from the repository root with the environment's Python (`.venv/bin/python`, or `python` after `source .venv/bin/activate`). It makes the device cells in `build/run/CELL/` unless you give another folder with `--run-dir`.
 
 ## Using hbt_pair
 
@@ -184,6 +188,22 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 `signoff run` runs each bench at every corner of `signoff/prim.limits.toml` on the extracted netlist. `make compare` runs each again at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's own sheet values (`levelwake/hand.py`): the unit counts for the mirror, 250 ohm per square and 35 ohm um for each contact end of rppd, and 1.5 fF/um2 and 0.04 fF/um for cap_cmim. The extracted and schematic figures must agree within 1 % and the hand value within 5 %, except for the capacitor array, where 10 % is allowed for both because the extraction adds the capacitance of the routing. The run of `make compare` on this version gave 10.557 kohm against 10.28 kohm by hand for each resistor, and 4.2085 pF extracted, 4.0269 pF on the schematic and 4.0269 pF by hand for each capacitor.
 
+## The detector block wur
+
+The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd and two inverters drive out, and a long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through 1 Mohm of rhigh each (`res_array`). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier with a start-up PMOS that injects into it while a leaker NMOS holds the start-up gate low, so it starts at DC.
+
+| Port | Direction | Description |
+|---|---|---|
+| `rf` | input | RF input through Cc (4 pF of MIM) to bd |
+| `out` | output | high while the carrier is present |
+| `br` | analog input | replica base, for test only |
+| `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
+| `vss` | ground | ground and substrate |
+
+The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of the block at their sizes (`levelwake/blocks/wur.py`) and netlists the schematic with xschem, and the two together are `build/wur.spice`. `tests/cases/wur_reference.spice` lists the expected devices, and `tests/test_schematic.py` holds the netlist to it.
+
+`benches/wur_offset.sp` starts the block from a 10 us supply ramp, then a servo at br holds v(bd) - v(br) on a sweep from VT ln(8/7) - 3 mV to VT ln(8/7) + 3 mV and back, so every forced value is the probed difference. Its post script prints `rising_mv`, `falling_mv`, `force_error_mv` and `offset_mv`, the rising trip less the nominal VTH(T) from `benches/wur_vth.csv`. `make vth` rewrites that table. The `offset` row holds the schematic to ±2 mV of |mean| + 3 sigma over 40 fixed-seed samples at 0 and 60 degC.
+
 ## Sizing
 
 `python -m levelwake.sizing wur` (`make sizing`) sweeps sg13_lv_nmos and sg13_lv_pmos, 2 um wide and 1 um to 8 um long, from below threshold to the supply, and one npn13G2 unit from 0.2 V to 0.7 V of VBE, in ngspice at every corner of `signoff/wur.limits.toml` and at the typical corner at 0 and 60 degC. Each sweep runs in its own folder with one ngspice thread, and the tables of gm/ID and of VBE, gm and base current at 0.2 nA to 2 nA a unit go to `build/sizing/tables/`, from which the prediction reads them back. The mismatch parameters come from the kit's model files at run time: the threshold, current-factor, width and length deviations of each MOS, the 10 % area deviation that the kit draws for every npn13G2 instance, the sheet, width and length deviations of the resistors and the area deviation of cap_cmim.
@@ -243,14 +263,14 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 | `levelwake/kit` | kit facts read from `PDK_ROOT` at run time, and the PCell runner | in use |
 | `levelwake/check` | the matching check | npn13G2, MOS, MIM and resistor arrays |
 | `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | in use |
-| `levelwake/blocks` | floorplan and routing of `wur` | empty |
-| `schematics` | xschem schematics and symbols | empty |
-| `benches` | ngspice testbenches and their post scripts | one study deck in `benches/study` |
-| `signoff` | `prim.toml`, the copied limits files and the pending list | no `wur.toml` yet |
+| `levelwake/blocks` | the primitives of `wur` at their sizes and the assembly of its netlist | netlist only |
+| `schematics` | xschem schematics and symbols | `wur.sch` and its symbols |
+| `benches` | ngspice testbenches and their post scripts | the primitive benches, `wur_offset.sp` and one study deck in `benches/study` |
+| `signoff` | `prim.toml`, `wur.toml`, the copied limits files and the pending list | in use |
 | `views` | LEF, Verilog-A model and symbol as handed over | empty |
 | `doc` | design review table and sizing report, and later the datasheet | `design_review.rst`, `sizing.rst` |
 | `tests` | unit tests run by pytest | tests of `hbt_pair` and of the kit module |
-| `tests/cases` | test cases written in this project | empty |
+| `tests/cases` | test cases written in this project | the expected device list of `wur` |
 | `tests/fixtures` | test inputs taken from elsewhere | empty |
 | `tests/faults` | planted test bugs | `abba_swapped` and `guard_deleted` |
 
