@@ -99,24 +99,30 @@ DECKS = {"mos": lambda job: mos_deck(job.device, job.length_um, job.corner),
          "hbt": lambda job: hbt_deck(job.corner), "ro": output_deck}
 
 
-def run_job(job):
-    """Run one deck in its own folder and return its sweep columns."""
-    folder = Path(job.folder)
+def run_ngspice(folder, deck, timeout=TIMEOUT):
+    """Run a deck in a fresh folder with the kit's .spiceinit and one thread; its log goes to ngspice.log."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = DECKS[job.kind](job)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise LevelwakeError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise LevelwakeError(f"ngspice did not finish {folder} within {TIMEOUT} s") from None
+        raise LevelwakeError(f"ngspice did not finish {folder} within {timeout} s") from None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run_job(job):
+    """Run one deck in its own folder and return its sweep columns."""
+    folder = Path(job.folder)
+    result = run_ngspice(folder, DECKS[job.kind](job))
     data = folder / "sweep.dat"
     if result.returncode != 0 or not data.is_file():
         raise LevelwakeError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.log")

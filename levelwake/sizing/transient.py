@@ -1,17 +1,13 @@
 """Decision delay and carrier ripple of the block from short ngspice transients."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.kit import kit_root
-from levelwake.sizing.sweep import parse_wrdata
+from levelwake.sizing.sweep import parse_wrdata, run_ngspice
 
 BLOCK = Path("build/wur.spice")
 RAMP_S = 10e-6
@@ -77,21 +73,8 @@ def deck(corner, block, force_v, with_carrier):
 
 def run_deck(folder, text):
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LevelwakeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LevelwakeError(f"ngspice did not finish {folder} within {TIMEOUT} s") from None
+    result = run_ngspice(folder, text, TIMEOUT)
     log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
     data = folder / "wave.dat"
     if result.returncode != 0 or not data.is_file() or re.search(r"simulation\(s\) aborted|timestep too small", log,
                                                                  re.IGNORECASE):
