@@ -1,6 +1,7 @@
 * Trip points of wur against the probed difference v(bd) - v(br)
 * The supply ramps from 0 V in 10 us, so no DC operating point of the self-biased
-* reference is needed. From 0.5 ms bforce servoes br so that v(bd) - v(br) follows
+* reference is needed. From 0.5 ms bforce servoes br, with a gain that rises to 1 mS at
+* 1 ms and stays there, so that v(bd) - v(br) follows
 * the sweep, so every forced value is the probed difference itself while bd follows
 * br through the shared bias. The sweep spans VT ln(8/7) +- 3 mV, up from 2 ms to
 * 32 ms and back from 33 ms to 63 ms, and the post script finds the trips.
@@ -8,7 +9,7 @@
 * on a step too small during start-up in some mismatch samples.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrf rf 0 0
-bforce 0 br i = pwl(time, 0, 0, 0.5m, 0, 1m, 1m)*(v(xdut.bd) - v(br) - 8.617333e-5*(temper+273.15)*ln(8/7) - pwl(time, 0, -3m, 2m, -3m, 32m, 3m, 33m, 3m, 63m, -3m))
+bforce 0 br i = pwl(time, 0, 0, 0.5m, 0, 1m, 1m, 63m, 1m)*(v(xdut.bd) - v(br) - 8.617333e-5*(temper+273.15)*ln(8/7) - pwl(time, 0, -3m, 2m, -3m, 32m, 3m, 33m, 3m, 63m, -3m))
 xdut rf out br vdd 0 wur
 
 .control

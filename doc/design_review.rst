@@ -39,7 +39,7 @@ First review
      - The start-up row passes a block whose reference never starts, because a dead block is static and reads as settled.
      - serious
      - Spec row ``startup``, which counts the block as settled only when out is low, det - ref is within 0.5 mV of its final value and the supply current is within 50 % of a run that starts. Every transient bench starts from the same supply ramp. The planted fault ``startup_removed`` must fail ``spec:startup``.
-     - Not built yet. The bias circuit with its start-up must come first (``levelwake:fault:startup_removed`` in ``signoff/pending``).
+     - Exists on the schematic. ``benches/wur_startup.sp`` runs a 10 us ramp, a 100 ms ramp and a 10 us dip to 0 V at every corner, and its post script ``benches/wur_startup.py`` (``levelwake/bench/settle.py``) counts the block settled only when out is low, v(bd) and v(br) are within 0.5 mV of their final values and the supply current is within 50 % of that of a run that the bench makes start by driving 1 uA into the reference node n for 50 us. ``tests/test_startup.py`` gives the reader a dead reference with a low out and static nodes, which never reads as settled, and each condition just inside and just outside. In ``signoff sim signoff/wur.toml startup --schematic`` at the start-up issue the worst settling time is 555 us at slow_cold (at most 1000 us). The fault ``startup_removed`` (``tests/faults/startup_removed.patch``) is planted with ``fails = "spec:startup"`` and is not caught: in the kit's models the reference starts from its own loop gain without the start-up path, and the worst settling time becomes 921 us at slow_cold. It stands open as ``wur:faults:startup_removed``. The bench's last run holds the reference in its zero-current state and prints the start-up path's current into n, ``dc_inject_ua``: 0.96 uA to 4.5 uA over the corners with the path, 1.5 pA to 96 pA without it at the four corners whose faulty run finished (the fast_cold one stopped on a step too small in the dip).
    * - 6
      - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
      - serious
@@ -49,7 +49,7 @@ First review
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
      - Spec row ``offset`` at 0 °C and 60 °C, with VTH(T) at the bench's own temperature subtracted.
-     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``, where 3 of its 80 runs stopped on ngspice's timestep too small during the start-up ramp, so it stands open as ``wur:spec:offset/schematic``. The 77 runs that finished gave |mean| + 3 sigma of 0.92 mV at 0 °C and 1.13 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
+     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``. At the start-up issue, after the servo's gain was held at 1 mS from 1 ms on (its piecewise-linear gate had kept rising past its last point), 2 of its 80 runs stopped on ngspice's timestep too small in the vb diode xqb near the rising trip, so it stands open as ``wur:spec:offset/schematic``. The 78 runs that finished gave |mean| + 3 sigma of 0.955 mV at 0 °C and 1.125 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
    * - 8
      - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
      - minor
@@ -88,8 +88,8 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S1
      - The 10 us supply ramp can kick a reference that is started through a capacitor. A slow ramp or a supply dip may then leave it dead.
      - The startup bench also runs a ramp of 100 ms or longer and a supply dip with recovery at every corner, and reports the worst settling time. The start-up path must work at DC.
-     - Spec row ``startup``, open as ``wur:spec:startup``
-     - The bias circuit exists in ``schematics/wur.sch``. Its start-up path is a PMOS that injects into the reference while a leaker NMOS holds its gate low, which works at DC. Every run of the offset bench starts the block from a 10 us supply ramp. The startup bench and the ``startup_removed`` fault are not built yet.
+     - Spec row ``startup`` (``startup/schematic`` passes at every corner; ``wur:spec:startup`` waits for the layout); fault ``startup_removed``, open as ``wur:faults:startup_removed``
+     - Exists on the schematic (see finding 5). The start-up path as first drawn did not work at DC: its leaker (W 0.15 um, L 10 um, gate on vss) leaked less than the mirror device xmk, so su followed vdd and the injector stayed off (0.2 nA of supply current with the reference held at zero at slow_cold, in a scratch run). The leaker is now W 1 um, L 1 um, whose off current is 39 to 149 times that of xmk with p at vdd over the corners, and an NMOS capacitor xcsu (W 2 um, L 2 um) holds su low while the supply ramps. With the reference held at zero the path now drives 0.96 uA (slow_cold) to 4.5 uA (fast_cold) into n. The 100 ms ramp settles by its end at every corner; ``benches/study/wur_ref_ramp.sp`` shows the reference current at slow_cold rising from 0.0008 nA at 10 ms to 12.7 nA at 100 ms, with the injector idle, because the reference starts from its own loop gain at about 0.3 V of supply. The row ``startup`` stays open for the layout (``wur:spec:startup``) and the fault for the reason in finding 5.
    * - S2
      - With hysteresis, a part at the allowed -2 mV offset can latch high after the first RF bit, and no row measures the falling trip point.
      - The trip sweep runs in both directions. ``idle_margin`` is taken from the falling trip and ``signal_margin`` from the rising one.

@@ -220,7 +220,7 @@ N 120 1140 1100 1140 {}
 C {lab_pin.sym} 120 1140 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=mk w=2u l=8u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 820 0 0 {name=mlk w=0.15u l=10u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 820 0 0 {name=mlk w=1u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=ms w=0.15u l=2u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -302,3 +302,9 @@ N 980 880 800 880 {}
 N 800 880 800 920 {}
 C {lab_pin.sym} 980 880 0 1 {name=l65 sig_type=std_logic lab=qe}
 C {lab_pin.sym} 980 720 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=csu w=2u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 280 680 0 0 {name=l90 sig_type=std_logic lab=su}
+C {lab_pin.sym} 320 650 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 680 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 710 0 1 {name=l93 sig_type=std_logic lab=vss}

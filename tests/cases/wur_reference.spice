@@ -73,10 +73,13 @@ xm3 n p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 xm4 p p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 * Rref (A: rs to vss) and R2 (B: qe to vss), matched
 xrref rs vss qe vss vss wur_rref
-* start-up: su is held low by the leaker while the reference is dead, so xms injects into n
+* start-up: while the reference is dead, the off current of the leaker xmlk (gate on vss) is larger
+* than that of xmk, so su sits low and xms injects into n; once the reference runs, xmk carries its
+* current and pulls su to vdd. xcsu holds su low while the supply ramps.
 xms n su vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 xmk su p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmlk su vss vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmlk su vss vss vss sg13_lv_nmos w=1u l=1u ng=1
+xcsu vss su vss vss sg13_lv_nmos w=2u l=2u ng=1
 * base bias generator: two reference copies into Qb and R2
 xmb1 vb p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 xmb2 vb p vdd vdd sg13_lv_pmos w=2u l=8u ng=1

@@ -190,7 +190,7 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 ## The detector block wur
 
-The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd and two inverters drive out, and a long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through 1 Mohm of rhigh each (`res_array`). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier with a start-up PMOS that injects into it while a leaker NMOS holds the start-up gate low, so it starts at DC.
+The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd and two inverters drive out, and a long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through 1 Mohm of rhigh each (`res_array`). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier. Its start-up PMOS injects into the reference node n while the reference is dead, because then the off current of a leaker NMOS (W 1 um, L 1 um, gate on vss) exceeds that of the mirror device that pulls the start-up gate su up once the reference runs; an NMOS capacitor on su keeps it low while the supply ramps.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -204,11 +204,13 @@ The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of 
 
 `benches/wur_offset.sp` starts the block from a 10 us supply ramp, then a servo at br holds v(bd) - v(br) on a sweep from VT ln(8/7) - 3 mV to VT ln(8/7) + 3 mV and back, so every forced value is the probed difference. Its post script prints `rising_mv`, `falling_mv`, `force_error_mv` and `offset_mv`, the rising trip less the nominal VTH(T) from `benches/wur_vth.csv`. `make vth` rewrites that table. The `offset` row holds the schematic to ±2 mV of |mean| + 3 sigma over 40 fixed-seed samples at 0 and 60 degC.
 
+`benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`).
+
 ## Sizing
 
 `python -m levelwake.sizing wur` (`make sizing`) sweeps sg13_lv_nmos and sg13_lv_pmos, 2 um wide and 1 um to 8 um long, from below threshold to the supply, and one npn13G2 unit from 0.2 V to 0.7 V of VBE, in ngspice at every corner of `signoff/wur.limits.toml` and at the typical corner at 0 and 60 degC. Each sweep runs in its own folder with one ngspice thread, and the tables of gm/ID and of VBE, gm and base current at 0.2 nA to 2 nA a unit go to `build/sizing/tables/`, from which the prediction reads them back. The mismatch parameters come from the kit's model files at run time: the threshold, current-factor, width and length deviations of each MOS, the 10 % area deviation that the kit draws for every npn13G2 instance, the sheet, width and length deviations of the resistors and the area deviation of cap_cmim.
 
-The script refers every contributor of the detector's offset to det - ref, at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the sink mirror (VT times its current mismatch), the comparator's input pair and load (input-referred), the base resistors times the base current, and the base-current mismatch. It picks the number of HBT units and the MOS sizes for the budget and writes `doc/sizing.rst` with `--rst`. The run of `make sizing` on this version picks 96 units a side and 32 units of W 8 um by L 8 um for each MOS device, and predicts a sigma of 0.449 mV at 60 degC, which meets the 2 mV limit with 0.15 mV of mean and 0.4 mV in hand. The sink mirror and the comparator load stay over their share of the budget at every size searched, because at tens of nA a device stays in weak inversion, and the report says so.
+The script refers every contributor of the detector's offset to v(bd) - v(br), at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the threshold and current factor of the 7:8 PMOS mirror, the base resistors times the base current, and the gain stage over the first stage's gain. It picks the number of HBT units and the mirror's unit for the budget and writes `doc/sizing.rst` with `--rst`. `python -m levelwake.sizing wur --rst doc/sizing.rst`, run at the schematic issue, picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um units, and predicts |mean| + 3 sigma + 0.4 mV in hand of 1.772, 1.873 and 1.998 mV at 0, 27 and 60 degC against the 2 mV limit.
 
 `make mc N=500` runs `benches/pair_offset.sp` on the extracted `hbt_abba2` (8 units a side, 0.4 nA a unit) with 500 mismatch samples through `signoff sim`, and compares the sigma of its delta VBE with the prediction. The run on this version gave 1.394 mV with a standard error of 0.044 mV against a prediction of 1.293 mV, which agrees within three standard errors. The row `pair_offset` in `signoff/prim.toml` runs the same bench with 40 fixed-seed samples in every sign-off.
 
@@ -265,7 +267,7 @@ The areas and device counts are those that `signoff run signoff/prim.toml` repor
 | `levelwake/sizing` | gm/ID tables and the Pelgrom offset prediction | in use |
 | `levelwake/blocks` | the primitives of `wur` at their sizes and the assembly of its netlist | netlist only |
 | `schematics` | xschem schematics and symbols | `wur.sch` and its symbols |
-| `benches` | ngspice testbenches and their post scripts | the primitive benches, `wur_offset.sp` and one study deck in `benches/study` |
+| `benches` | ngspice testbenches and their post scripts | the primitive benches, `wur_offset.sp`, `wur_startup.sp` and two study decks in `benches/study` |
 | `signoff` | `prim.toml`, `wur.toml`, the copied limits files and the pending list | in use |
 | `views` | LEF, Verilog-A model and symbol as handed over | empty |
 | `doc` | design review table and sizing report, and later the datasheet | `design_review.rst`, `sizing.rst` |
