@@ -39,7 +39,7 @@ First review
      - The start-up row passes a block whose reference never starts, because a dead block is static and reads as settled.
      - serious
      - Spec row ``startup``, which counts the block as settled only when out is low, det - ref is within 0.5 mV of its final value and the supply current is within 50 % of a run that starts. Every transient bench starts from the same supply ramp. The planted fault ``startup_removed`` must fail ``spec:startup``.
-     - Exists on the schematic. ``benches/wur_startup.sp`` runs a 10 us ramp, a 100 ms ramp and a 10 us dip to 0 V at every corner, and its post script ``benches/wur_startup.py`` (``levelwake/bench/settle.py``) counts the block settled only when out is low, v(bd) and v(br) are within 0.5 mV of their final values and the supply current is within 50 % of that of a run that the bench makes start by driving 1 uA into the reference node n for 50 us. ``tests/test_startup.py`` gives the reader a dead reference with a low out and static nodes, which never reads as settled, and each condition just inside and just outside. In ``signoff sim signoff/wur.toml startup --schematic`` at the start-up issue the worst settling time is 555 us at slow_cold (at most 1000 us). The fault ``startup_removed`` (``tests/faults/startup_removed.patch``) is planted with ``fails = "spec:startup"`` and is not caught: in the kit's models the reference starts from its own loop gain without the start-up path, and the worst settling time becomes 921 us at slow_cold. It stands open as ``wur:faults:startup_removed``. The bench's last run holds the reference in its zero-current state and prints the start-up path's current into n, ``dc_inject_ua``: 0.96 uA to 4.5 uA over the corners with the path, 1.5 pA to 96 pA without it at the four corners whose faulty run finished (the fast_cold one stopped on a step too small in the dip).
+     - Exists on the schematic. ``benches/wur_startup.sp`` runs a 10 us ramp, a 100 ms ramp and a 10 us dip to 0 V at every corner, and its post script ``benches/wur_startup.py`` (``levelwake/bench/settle.py``) counts the block settled only when out is low, v(bd) and v(br) are within 0.5 mV of their final values and the supply current is within 50 % of that of a run that the bench makes start by driving 1 uA into the reference node n for 50 us. ``tests/test_startup.py`` gives the reader a dead reference with a low out and static nodes, which never reads as settled, and each condition just inside and just outside. In ``signoff sim signoff/wur.toml startup --schematic`` at the start-up issue the worst settling time is 555 us at slow_cold (at most 1000 us). The fault ``startup_removed`` (``tests/faults/startup_removed.patch``) is planted with ``fails = "spec:startup"`` and is not caught: in the kit's models the reference starts from its own loop gain without the start-up path, and the worst settling time becomes 938 us at slow_cold. It stands open as ``wur:faults:startup_removed``. The bench's last run holds the reference in its zero-current state and prints the start-up path's current into n, ``dc_inject_ua``: 0.96 uA to 4.5 uA over the corners with the path, 1.5 pA to 96 pA without it.
    * - 6
      - The client's mirror call cannot meet the centroid rule, because a 1:1:2 ratio gives branches of one unit that cannot share a centroid.
      - serious
@@ -49,7 +49,7 @@ First review
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
      - Spec row ``offset`` at 0 °C and 60 °C, with VTH(T) at the bench's own temperature subtracted.
-     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``. At the start-up issue, after the servo's gain was held at 1 mS from 1 ms on (its piecewise-linear gate had kept rising past its last point), 2 of its 80 runs stopped on ngspice's timestep too small in the vb diode xqb near the rising trip, so it stands open as ``wur:spec:offset/schematic``. The 78 runs that finished gave |mean| + 3 sigma of 0.955 mV at 0 °C and 1.125 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
+     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``. Runs had stopped on ngspice's timestep too small when the thermal node of an npn13G2 went to NaN, in 2 of the 80 runs at 0 °C both at the default reltol and at 1e-4 (other samples each time), and in 4 with only the vb diode's self-heating taken out, so at the start-up issue every npn13G2 of the block is netlisted without self-heating (selft=0; the warmest, the vb diode, heats by 0.3 mK), and the servo's gain is held at 1 mS from 1 ms on (its piecewise-linear gate had kept rising past its last point). The run at that issue finished all 80 runs and passed: |mean| + 3 sigma is 0.941 mV at 0 °C and 1.125 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
    * - 8
      - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
      - minor
@@ -64,7 +64,7 @@ First review
      - The CI time assumed that the benches run in parallel.
      - minor
      - A two-core timing (``taskset -c 0,1``) of a whole run in each issue that adds a bench.
-     - The offset bench is the first bench of wur. Its two-core timing of a whole CI run is given in the closing note of the change that added it, not here, because it changes with every bench.
+     - A two-core timing changes with every bench, so it is given in the closing note of each change that adds one, not here. It was not measured for the offset bench. The change that adds the start-up bench measured a whole CI run on two cores.
    * - 11
      - The next-release blocks stand in ``signoff/pending`` and keep this release from being cut until they are built.
      - minor

@@ -288,7 +288,8 @@ N 720 520 900 520 {}
 N 900 520 900 420 {}
 N 900 420 940 420 {}
 C {lab_pin.sym} 980 420 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/npn13G2.sym} 960 720 0 0 {name=qb model=npn13G2 Nx=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 960 720 0 0 {name=qb model=npn13G2 Nx=1 spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 N 980 450 980 600 {}
 N 980 600 980 640 {}
 N 980 640 980 690 {}

@@ -9,6 +9,7 @@ import pytest
 
 from levelwake import LevelwakeError, kit
 from levelwake.prim import hbt_pair
+from levelwake.prim.hbt_pair import spice
 
 PORTS = ["ca", "ba", "ea", "cb", "bb", "eb", "sub"]
 PORT_METAL = {"ca": "Metal5", "ba": "Metal5", "ea": "Metal5", "cb": "Metal5", "bb": "Metal5", "eb": "Metal5",
@@ -48,6 +49,17 @@ def test_client_call(tmp_path, monkeypatch):
     check_written(plain, plain.write(tmp_path / "out" / "hbt_plain.gds"))
     assert plain.info["pcell_runs"] == 0
     assert plain.spice == cell.spice
+
+
+def test_self_heating_off_on_every_instance():
+    rows = ["ABBA", "BAAB"]
+    plain = [line for line in spice("pair", rows, 1, "npn13G2", 1).splitlines() if line.startswith("X")]
+    cool = [line for line in spice("pair", rows, 1, "npn13G2", 1, False).splitlines() if line.startswith("X")]
+    print(f"{len(cool)} instances, first {cool[0]!r}", flush=True)
+    assert len(cool) == len(plain) == 12
+    assert all(line.endswith(" selft=0") for line in cool)
+    assert not any("selft" in line for line in plain)
+    assert [line[:-len(" selft=0")] for line in cool] == plain
 
 
 def test_two_rows(built):
@@ -151,6 +163,8 @@ BAD_CALLS = [
     ("guard_None", {"guard": None}, r"guard.*None"),
     ("guard_PTAP", {"guard": "PTAP"}, r"guard.*PTAP"),
     ("name", {"name": "hbt pair"}, r"name.*hbt pair"),
+    ("self_heating_str", {"self_heating": "no"}, r"self_heating.*'no'"),
+    ("self_heating_0", {"self_heating": 0}, r"self_heating.*0"),
 ]
 
 

@@ -14,8 +14,11 @@ from levelwake.prim import hbt_pair, mirror, res_array
 # Detector array: ten rows of 16 units, 80 a side
 PAIR_ROWS = ["ABBAABBAABBAABBA", "BAABBAABBAABBAAB"] * 5
 
+# The units run at about 1 nA, so their netlist leaves out self-heating, whose thermal node went to NaN
+# and stopped some offset runs at 0 degC
 PRIMITIVES = {
-    "wur_pair": (hbt_pair, {"model": "npn13G2", "pattern": "/".join(PAIR_ROWS), "dummies": 1, "guard": "ptap"}),
+    "wur_pair": (hbt_pair, {"model": "npn13G2", "pattern": "/".join(PAIR_ROWS), "dummies": 1, "guard": "ptap",
+                            "self_heating": False}),
     "wur_mirror": (mirror, {"model": "sg13_lv_pmos", "w": "8u", "l": "4u", "ratio": "7:8", "centroid": True,
                             "guard": "ntap"}),
     "wur_rb": (res_array, {"model": "rhigh", "units": 32, "pattern": "ABBA" * 8, "dummies": 2, "w": "0.5u",

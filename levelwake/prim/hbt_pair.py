@@ -79,22 +79,30 @@ def check_arguments(model, pattern, dummies, guard, nx):
     return rows
 
 
-def spice(name, rows, dummies, model, nx):
+def spice(name, rows, dummies, model, nx, self_heating=True):
     lines = [f"* {name}", f".subckt {name} {' '.join(PORTS)}"]
     count = {"A": 0, "B": 0, "D": 0}
+    heating = "" if self_heating else " selft=0"
     for row in rows:
         for letter in "D" * dummies + row + "D" * dummies:
             count[letter] += 1
             nodes = {"A": "ca ba ea sub", "B": "cb bb eb sub", "D": "sub sub sub sub"}[letter]
-            lines.append(f"X{letter}{count[letter]} {nodes} {model} Nx={nx}")
+            lines.append(f"X{letter}{count[letter]} {nodes} {model} Nx={nx}{heating}")
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def hbt_pair(model, pattern="ABBA", dummies=1, guard="ptap", nx=1, *, name="hbt_pair", run_dir=None):
-    """Build a matched npn13G2 pair: one instance a unit, dummies at row ends, a ptap guard ring."""
+def hbt_pair(model, pattern="ABBA", dummies=1, guard="ptap", nx=1, *, name="hbt_pair", run_dir=None,
+             self_heating=True):
+    """Build a matched npn13G2 pair: one instance a unit, dummies at row ends, a ptap guard ring.
+
+    self_heating=False writes selft=0 on every instance of the netlist, for units that run at a few nW,
+    whose thermal node heats by far less than a millikelvin but can stall a transient.
+    """
     rows = check_arguments(model, pattern, dummies, guard, nx)
     check_name(name)
+    if not isinstance(self_heating, bool):
+        raise LevelwakeError(f"self_heating must be True or False, not {self_heating!r}")
 
     runner = PcellRunner(run_dir or Path("build") / "run" / name)
     gds = runner.gds("npn13G2", {"Nx": str(nx), "le": "0.9u", "we": "0.07u"})
@@ -102,7 +110,7 @@ def hbt_pair(model, pattern="ABBA", dummies=1, guard="ptap", nx=1, *, name="hbt_
 
     drawing = Drawing(name)
     layout = _draw(drawing, device, rows, dummies)
-    cell = Cell(name, drawing.library, drawing.top, list(PORTS), spice(name, rows, dummies, model, nx))
+    cell = Cell(name, drawing.library, drawing.top, list(PORTS), spice(name, rows, dummies, model, nx, self_heating))
     cell.info.update(layout, pcell_seconds=runner.seconds, pcell_runs=runner.runs)
     return cell
 

@@ -83,7 +83,9 @@ xcsu vss su vss vss sg13_lv_nmos w=2u l=2u ng=1
 * base bias generator: two reference copies into Qb and R2
 xmb1 vb p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 xmb2 vb p vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xqb vb vb qe vss npn13G2 Nx=1
+* xqb without self-heating, like the units of wur_pair: at 40 nA it heats by well under 1 mK, and a
+* thermal node went to NaN in some offset runs, which then stopped on a step too small
+xqb vb vb qe vss npn13G2 Nx=1 selft=0
 * clamp on cd: a long PMOS diode that keeps the cascode in saturation with the signal present
 xmcl1 cd cd cl1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
 xmcl2 cl1 cd vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
