@@ -39,6 +39,8 @@ def device(line):
     tokens = line.lower().split()[1:]
     parameters = tuple(sorted(token for token in tokens if "=" in token))
     positional = [token for token in tokens if "=" not in token]
+    if not positional:
+        return "unparsed", (), (line,)
     return positional[-1], parameters, tuple(positional[:-1])
 
 
@@ -52,6 +54,7 @@ def compare(netlist, reference):
         problems.append(f"header is '{header}', expected '{HEADER}'")
 
     # Check the rules for every line of the block
+    body = [line for line in body if line.strip()]
     for line in body:
         if any(token.lower().startswith("m=") for token in line.split()):
             problems.append(f"m= on '{line}'")
