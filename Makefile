@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-PRIM_CELLS := hbt_abba hbt_abba2 mirror_p112 mirror_n114 cap_44 res_abba8 cap_cc
+PRIM_CELLS := hbt_abba hbt_abba2 mirror_p112 mirror_n114 cap_44 res_abba8 cap_cc cap_pair
 SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 
 # Run the sources of this tree, also in a copy that signoff makes for a fault
@@ -49,11 +49,11 @@ vth: build/wur.spice
 	$(PY) -m levelwake.bench.vth
 
 # Second simulation of each primitive bench: schematic and hand value at the typical corner.
-# The capacitor array carries about 0.2 pF of routing against 4 pF, so its hand value gets 10 %.
+# The capacitor array carries about 0.08 pF of routing against 4 pF, so it is held to 5 %.
 compare: layouts
 	$(PY) -m levelwake.compare signoff/prim.toml mirror --hand mirror_p112
 	$(PY) -m levelwake.compare signoff/prim.toml res --hand res_abba8
-	$(PY) -m levelwake.compare signoff/prim.toml cap --hand cap_cc --hand-tolerance 0.1 --tolerance 0.1
+	$(PY) -m levelwake.compare signoff/prim.toml cap --hand cap_cc --hand-tolerance 0.05 --tolerance 0.05
 
 # gm/ID tables and the offset prediction of the detector
 sizing: venv

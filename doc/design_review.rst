@@ -59,7 +59,7 @@ First review
      - The area target was smaller than the sum of its largest parts.
      - minor
      - Spec rows ``core_width`` and ``core_height``. ``hbt_pair`` places Nx = 1 units at a 7.1 um column pitch.
-     - The 7.1 um pitch exists in ``hbt_pair``. The demo cell ``cap_cc`` (two 4 pF capacitors of 16 cells each with a ring of 28 dummy cells) takes 21,362 um2 in ``signoff run signoff/prim.toml``, so the block cannot afford a dummy ring around Cc and Cc' and must stack them over the HBT array as the plan has it. The block layout is not built yet.
+     - The 7.1 um pitch exists in ``hbt_pair``. The demo cell ``cap_cc`` (two 4 pF capacitors of 16 cells each) took 21,362 um2 with a ring of 28 full dummy cells and a routing channel under every row. At the dense-array issue ``cap_array`` places its cells at the least pitch that the MIM, TopMetal1 and Metal5 rules allow, frames them with dummy strips 1.14 um wide, and takes ``guard=None`` for an array with no diffusion. In that issue's ``make layouts`` ``cap_cc`` is 128.78 um by 75.1 um (1.82 times the MIM of its capacitors) and the new demo cell ``cap_pair`` (the same pair with ``guard=None``, for Cc and Cc' over the HBT array) is 125.78 um by 71.7 um; both pass DRC, LVS and extraction in ``signoff run signoff/prim.toml``. The denser routing raises the extracted coupling between the two capacitors of ``cap_cc`` from 19.4 fF to 56.3 fF between the top plates and from 15.9 fF to 77.6 fF between the bottom plates, which no row measures yet. The block layout is not built yet.
    * - 10
      - The CI time assumed that the benches run in parallel.
      - minor

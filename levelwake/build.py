@@ -28,6 +28,12 @@ def main(argv=None):
     seconds = time.monotonic() - start
     print(f"built {out} and {out.with_suffix('.spice')} in {seconds:.2f} s "
           f"({cell.info.get('pcell_seconds', 0):.2f} s in {cell.info.get('pcell_runs', 0)} PCell runs)")
+
+    # Report how much of a capacitor array's outline is capacitor, dummies not counted
+    if "mim_um2" in cell.info:
+        width, height, mim = cell.info["width_um"], cell.info["height_um"], cell.info["mim_um2"]
+        print(f"{args.cell}: outline {width:g} um by {height:g} um ({width * height:.1f} um2) over "
+              f"{mim:.1f} um2 of MIM in the capacitors, ratio {width * height / mim:.3f}")
     return 0
 
 

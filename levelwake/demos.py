@@ -17,6 +17,8 @@ REQUESTS = {
     "res_abba8": {"primitive": "res_array", "model": "rppd", "units": 8, "pattern": "ABBAABBA", "dummies": 2,
                   "w": "1u", "l": "10u"},
     "cap_cc": {"primitive": "cap_array", "model": "cap_cmim", "units": [16, 16], "centroid": True, "unit": "12.9u"},
+    "cap_pair": {"primitive": "cap_array", "model": "cap_cmim", "units": [16, 16], "centroid": True, "unit": "12.9u",
+                 "guard": None},
 }
 
 

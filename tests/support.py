@@ -40,3 +40,26 @@ def reference_at(top, x, y):
     found = [instance for instance in top.each_inst() if (instance.trans.disp.x, instance.trans.disp.y) == (x, y)]
     assert len(found) == 1, (x, y)
     return found[0]
+
+
+def shape_counts(path, names):
+    """Shapes of the flattened layout on each named drawing layer."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    counts = {}
+    for name in names:
+        counts[name] = sum(1 for _ in top.begin_shapes_rec(index(layout, name)).each())
+    return counts
+
+
+def port_labels(path):
+    """Port texts of the top cell on every metal's pin and text purposes."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    texts = set()
+    for layer_index in layout.layer_indexes():
+        for shape in top.shapes(layer_index).each(kdb.Shapes.STexts):
+            texts.add(shape.text.string)
+    return texts

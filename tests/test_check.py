@@ -7,23 +7,41 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+import levelwake.check.__main__ as command
 from levelwake import LevelwakeError
 from levelwake.check.matching import check
-from levelwake.prim import hbt_pair
+from levelwake.prim import cap_array, hbt_pair
 
 from support import edit, index, items, run_command
 
 GOOD = {"hbt_abba": "abba", "hbt_abba2": "abba2"}
 
 
-def run_check(path, dummies=1):
-    print(f"check {path.name}, dummies {dummies}", flush=True)
-    return check(path, dummies)
+def run_check(path, dummies=1, guard="ptap"):
+    print(f"check {path.name}, dummies {dummies}, guard {guard}", flush=True)
+    return check(path, dummies, guard)
 
 
 @pytest.fixture
 def abba(built):
     return built("abba")[1]
+
+
+@pytest.fixture(scope="session")
+def caps(run_dir, out_dir):
+    """A small cap array built with its ptap ring and without any ring, by guard."""
+    found = {}
+    for guard in ("ptap", None):
+        print(f"build cap_array(units=[4, 4], unit='5u', guard={guard!r})", flush=True)
+        cell = cap_array(units=[4, 4], unit="5u", guard=guard, run_dir=run_dir)
+        found[guard] = cell.write(out_dir / "check_caps" / f"{guard or 'none'}" / "cap_array.gds")
+    return found
+
+
+def delete_ring(layout, top):
+    """Remove the top cell's own Activ, which is the ring; the device cells keep theirs."""
+    assert top.shapes(index(layout, "Activ")).size() > 0
+    top.shapes(index(layout, "Activ")).clear()
 
 
 def unit_instances(top):
@@ -165,6 +183,47 @@ def test_guard_ring(abba, tmp_path, change, passes):
         assert report.misses == []
     else:
         assert "ring" in items(report)
+
+
+# Ring asked for or not
+
+def test_cap_ring_deleted(caps, tmp_path):
+    report = run_check(edit(caps["ptap"], tmp_path / "no_ring.gds", delete_ring))
+    assert "ring" in items(report)
+    assert any("no closed loop of diffusion" in text for _, text in report.misses)
+
+
+def test_cap_no_ring_asked(caps):
+    report = run_check(caps[None], guard=None)
+    assert report.misses == []
+    assert "ring: none asked for, and no Activ, pSD or nSD in the array" in report.lines
+    assert report.lines[-1] == "PASS"
+
+
+def test_cap_ring_asked_of_array_without(caps):
+    assert "ring" in items(run_check(caps[None], guard="ptap"))
+
+
+@pytest.mark.parametrize("layer_name", ["Activ", "pSD", "nSD"])
+def test_cap_no_ring_asked_with_diffusion(caps, tmp_path, layer_name):
+    def add(layout, top):
+        top.shapes(index(layout, layer_name)).insert(kdb.Box(0, 0, 1000, 1000))
+    report = run_check(edit(caps[None], tmp_path / f"with_{layer_name}.gds", add), guard=None)
+    assert "ring" in items(report)
+    assert any(layer_name in text for _, text in report.misses)
+
+
+def test_no_ring_asked_of_hbt_array(abba):
+    report = run_check(abba, guard=None)
+    assert "ring" in items(report)
+    assert any("only a MIM array" in text for _, text in report.misses)
+
+
+@pytest.mark.parametrize("guard", ["nptap", "none", "", 1, False], ids=["garbled", "none_string", "empty", "one",
+                                                                         "false"])
+def test_garbled_guard(caps, guard):
+    with pytest.raises(LevelwakeError, match=r"guard must be 'ptap', 'ntap' or None \(no ring asked for\), not "):
+        run_check(caps["ptap"], guard=guard)
 
 
 # Dummies
@@ -313,3 +372,45 @@ def test_command_not_a_demo(abba, tmp_path):
     result = run_command(path, cwd=tmp_path)
     assert result.returncode == 1, result.stdout + result.stderr
     assert "give --dummies" in result.stderr
+
+
+def test_command_guard_none(caps, tmp_path):
+    result = run_command(caps[None], "--dummies", "1", "--guard", "none", cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ring: none asked for" in result.stdout
+    assert result.stdout.splitlines()[-1] == "PASS"
+
+
+def test_command_guard_garbled(caps, tmp_path):
+    result = run_command(caps["ptap"], "--dummies", "1", "--guard", "nptap", cwd=tmp_path)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "argument --guard: invalid choice: 'nptap'" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_guard_from_request(caps, tmp_path):
+    # cap_pair asks for no ring and cap_cc for the default ptap ring, so the same array passes as one and not the other
+    pair = shutil.copy(caps[None], tmp_path / "cap_pair.gds")
+    result = run_command(pair, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ring: none asked for" in result.stdout
+    coupling = shutil.copy(caps[None], tmp_path / "cap_cc.gds")
+    result = run_command(coupling, cwd=tmp_path)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "FAIL: ring"
+
+
+def test_command_ring_deleted(caps, tmp_path):
+    path = edit(caps["ptap"], tmp_path / "cap_cc.gds", delete_ring)
+    result = run_command(path, cwd=tmp_path)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "MISS ring" in result.stdout
+
+
+def test_command_garbled_request(caps, tmp_path, monkeypatch, capsys):
+    # A demo request whose guard is garbled must fail, not fall back to a default
+    path = shutil.copy(caps["ptap"], tmp_path / "cap_garbled.gds")
+    monkeypatch.setitem(command.REQUESTS, "cap_garbled", {"primitive": "cap_array", "guard": "ptapp"})
+    assert command.main([str(path)]) == 1
+    error = capsys.readouterr().err
+    assert "guard must be 'ptap', 'ntap' or None (no ring asked for), not 'ptapp'" in error

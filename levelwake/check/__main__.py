@@ -11,32 +11,38 @@ from levelwake.prim.cap_array import DUMMIES as CAP_DUMMIES, GUARD as CAP_GUARD
 from levelwake.prim.mirror import DUMMIES as MIRROR_DUMMIES
 from levelwake.prim.res_array import GUARD as RES_GUARD
 
-# Dummies and guard of the primitives that take no such argument
-FIXED = {"mirror": {"dummies": MIRROR_DUMMIES},
-         "cap_array": {"dummies": CAP_DUMMIES, "guard": CAP_GUARD},
-         "res_array": {"guard": RES_GUARD}}
+# Dummies and guard of the primitives where a demo call takes no such argument or leaves its default
+DEFAULTS = {"mirror": {"dummies": MIRROR_DUMMIES},
+            "cap_array": {"dummies": CAP_DUMMIES, "guard": CAP_GUARD},
+            "res_array": {"guard": RES_GUARD}}
+
+# Guard names of the command line; none asks for an array without a ring
+GUARDS = {"ptap": "ptap", "ntap": "ntap", "none": None}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m levelwake.check")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--dummies", type=int, help="dummies requested at each row end (default: the demo call's)")
-    parser.add_argument("--guard", choices=["ptap", "ntap"], help="guard ring requested (default: the demo call's)")
+    parser.add_argument("--guard", choices=list(GUARDS),
+                        help="guard ring requested, none for no ring (default: the demo call's)")
     args = parser.parse_args(argv)
 
     failed = 0
     for path in args.gds:
-        request = dict(FIXED.get(REQUESTS.get(Path(path).stem, {}).get("primitive"), {}))
-        request.update(REQUESTS.get(Path(path).stem, {}))
+        demo = REQUESTS.get(Path(path).stem, {})
+        request = dict(DEFAULTS.get(demo.get("primitive"), {}))
+        request.update(demo)
         dummies = args.dummies if args.dummies is not None else request.get("dummies")
-        guard = args.guard or request.get("guard")
-        if dummies is None or guard is None:
+        if args.guard is not None:
+            request["guard"] = GUARDS[args.guard]
+        if dummies is None or "guard" not in request:
             print(f"levelwake.check: {path}: no requested dummy count or guard; give --dummies and --guard",
                   file=sys.stderr)
             failed += 1
             continue
         try:
-            report = check(path, dummies, guard)
+            report = check(path, dummies, request["guard"])
         except LevelwakeError as error:
             print(f"levelwake.check: {path}: {error}", file=sys.stderr)
             failed += 1

@@ -11,6 +11,7 @@ from levelwake.kit import layer, rule
 CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
               "TopVia1", "TopMetal1"]
 LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+GUARDS = ("ptap", "ntap")
 
 
 @dataclass
@@ -402,15 +403,30 @@ def _check_one_ring(report, geometry, ring, devices_region, net, guard):
         report.say(f"ring: closed {kind} loop at {where}, contacts and Metal1 all round, on {net}")
 
 
+def check_no_diffusion(report, geometry, kind):
+    """An array asked for with no ring must hold no diffusion at all, so that it can sit over other devices."""
+    if kind != "MIM":
+        report.miss("ring", f"no ring was asked for, which only a MIM array may do, and this is a {kind} array")
+        return
+    found = [name for name in ("Activ", "pSD", "nSD") if not geometry.region(name).is_empty()]
+    if found:
+        report.miss("ring", "no ring was asked for, but the array holds " + ", ".join(found))
+    else:
+        report.say("ring: none asked for, and no Activ, pSD or nSD in the array")
+
+
 def check(path, dummies, guard="ptap"):
-    """Run the matching check on one GDS; returns the report, whose misses are empty on a pass."""
+    """Run the matching check on one GDS; returns the report, whose misses are empty on a pass.
+
+    guard is the ring that the call asked for: "ptap", "ntap", or None for an array drawn with no ring.
+    """
+    if guard is not None and not (isinstance(guard, str) and guard in GUARDS):
+        raise LevelwakeError(f"guard must be 'ptap', 'ntap' or None (no ring asked for), not {guard!r}")
     report = Report()
     layout, top = _load(path)
     report.say(f"levelwake.check: {path} (top cell {top.name})")
     geometry = Geometry(layout, top)
     report.say("ports: " + " ".join(sorted(geometry.ports)))
-    if guard not in ("ptap", "ntap"):
-        raise LevelwakeError(f"guard must be 'ptap' or 'ntap', not {guard!r}")
     step = rule("grid")
 
     # Dummies tie to sub in an HBT array and to s in a mirror, whose ring is its body b
@@ -441,6 +457,9 @@ def check(path, dummies, guard="ptap"):
 
     check_centroids(report, devices, step)
     check_dummies(report, devices, dummies, tie, ring=kind == "MIM")
-    check_ring(report, geometry, devices, ring_net, guard)
+    if guard is None:
+        check_no_diffusion(report, geometry, kind)
+    else:
+        check_ring(report, geometry, devices, ring_net, guard)
     report.say("FAIL: " + ", ".join(sorted({item for item, _ in report.misses})) if report.misses else "PASS")
     return report

@@ -155,18 +155,53 @@ The bench `benches/mirror_ratio.sp` feeds 30 nA into the diode branch of the ext
 ```python
 from levelwake.prim import cap_array
 
-cell = cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u", name="coupling")
+cell = cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u", guard=None, name="coupling")
 ```
 
-Each entry of `units` is one capacitor, made of that many square cap_cmim cells of side `unit` (10 um by default, from 1.14 um up to the kit's largest MIM of 75 um by 75 um). The cells stand on the most nearly square grid that holds them all. With `centroid=True` the grid is symmetric through its centre, which needs every count even, or one odd count on a grid with a centre cell, and any other set of counts raises an error. A ring of dummy cells one cell wide surrounds the grid, with both plates of each dummy on `sub`, and a contacted ptap ring (`sub`) surrounds the dummies.
+Each entry of `units` is one capacitor, made of that many square cap_cmim cells of side `unit` (10 um by default, from 1.145 um, whose square just holds the kit's least MIM area of 1.3 um2, up to the kit's largest MIM of 75 um by 75 um). The cells stand on the most nearly square grid that holds them all. With `centroid=True` the grid is symmetric through its centre, which needs every count even, or one odd count on a grid with a centre cell, and any other set of counts raises an error.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `model` | `"cap_cmim"` | Device model. Only `"cap_cmim"` is taken. |
+| `units` | `(4, 4)` | Unit cells of each capacitor, at most eight capacitors. |
+| `centroid` | `True` | Common centroid of all capacitors. |
+| `unit` | `"10u"` | Side of the square unit cell, on the 5 nm grid. |
+| `guard` | `"ptap"` | `"ptap"` for a contacted ptap ring on `sub`, or `None` for no diffusion at all. |
+| `name` | `"cap_array"` | Keyword only. Name of the top cell and the subcircuit. |
+| `run_dir` | `build/run/NAME` | Keyword only. Folder in which the kit's PCells are run. |
 
 | Port | Layer | Connects |
 |---|---|---|
 | `a1`, `b1`, ... | Metal3 | top plates (TopMetal1) of the first, second, ... capacitor |
 | `a2`, `b2`, ... | Metal3 | bottom plates (Metal5) of the same capacitors |
-| `sub` | Metal1 | the ptap ring and both plates of every dummy |
+| `sub` | Metal1 (ptap) or Metal5 (`None`) | both plates of every dummy, and the ptap ring where there is one |
 
-Each top plate leaves its cell at its foot on a TopMetal1 tab, drops through TopVia1 to a Metal5 island in the gap to the right of the cell, and goes down to a Metal4 track. Each bottom plate goes down a Metal5 tab to its own track. The tracks run in a channel below each row, never under a plate, 1.2 um apart because their side coupling is the largest part of the routing capacitance, and end on Metal3 trunks outside the ring, the first, third, ... capacitor on the left and the others on the right.
+A frame of dummy strips surrounds the grid: one strip at each end of every row and one below and above every column. Each strip is a cap_cmim 1.14 um wide, the narrowest MIM that holds one Vmim with its enclosure (MIM.a and MIM.d), and as long as the unit. The strips stand as far from the units as the units stand from each other, or a little further where the TopMetal1 space needs it. One Metal5 ring joins their bottom plates and one TopMetal1 ring, 1.64 um wide (TM1.a), joins their top plates, and a TopVia1 at each corner ties the two rings, so both plates of every dummy are on `sub`. With `guard="ptap"` a contacted ptap ring runs 1 um outside the frame, and a via stack at each corner ties the frame to the ring's Metal1, where `sub` is labelled. With `guard=None` the cell holds no Activ, pSD, nSD, contact or Metal1, so it can be placed over other devices. `sub` is then labelled on the frame's Metal5, and you must tie it at the level above, normally to the ground of the substrate below. The extracted netlist of such a cell has an internal node `untied_substrate` for its capacitance to the substrate. The matching check takes the guard that the call asked for, from the demo's request or from `--guard ptap`, `ntap` or `none`. It requires a closed ring wherever a ring was asked for. Where `none` was asked for, it requires a MIM array with no Activ, pSD or nSD at all.
+
+### Placement and routing
+
+Each top plate leaves its cell at its foot on a TopMetal1 tab 1.64 um wide. A TopVia1 takes it to a Metal5 island 0.62 um wide in the gap below the row, and a Via4 stacked under the TopVia1 takes it on to a Metal4 track. Because the island is that short, it needs only the plain Metal5 space of 0.21 um (M5.b) from the plates. The gap holds one top-plate track for each capacitor. The first lies under the TopVia1 and the others are spread down the gap, so that the last is no nearer the next row's plates than the first is to its own. Each bottom plate drops through a Via4 to its own Metal4 track under the row, and these tracks are spread over the height of the plate. The order of the tracks turns by one place from row to row, so every capacitor takes each place equally often in an array with an even number of rows. Every track runs from its trunk only as far as the last unit it serves. The trunks are on Metal3 outside the ring, or outside the frame when there is no ring, the first, third, ... capacitor on the left and the others on the right.
+
+The column pitch is set by the plates alone: the larger of the Metal5 space between two bottom plates (0.6 um where both are wider than 10 um over a run of more than 10 um, M5.f, and otherwise 0.24 um, M5.e) and the TopMetal1 space of 1.64 um (TM1.b). The row pitch is larger, because the tab's TopMetal1 must stay 1.64 um from the next row's top plate. A 12.9 um unit gives 14.7 um by 16.14 um, and a 5 um unit 6.68 um by 8.41 um. Every rule value is read from the kit's rule table. Each capacitor needs its own bottom-plate track under every row, so a 1.14 um unit takes at most five capacitors, and a call with more raises an error.
+
+`python -m levelwake.build` prints the outline of each cap_array demo cell over the MIM of its capacitors, dummies not counted. `make layouts` at the dense-array issue printed the following.
+
+| Cell | Outline (um) | MIM of the capacitors (um2) | Ratio |
+|---|---|---|---|
+| `cap_44` | 37.86 by 27.19 | 200.0 | 5.147 |
+| `cap_cc` | 128.78 by 75.1 | 5325.1 | 1.816 |
+| `cap_pair` | 125.78 by 71.7 | 5325.1 | 1.694 |
+
+Before that issue, cap_44 and cap_cc had ratios of 15.1 and 4.0, with a ring of full-size dummy units and a routing channel below every row. The dense array has more coupling between its two capacitors, because the tracks of both run under every row. The run of `signoff run signoff/prim.toml` at the dense-array issue extracted the following wiring capacitance of cap_cc (the total of the pair of nets, in fF).
+
+| Nets | a1 | a2 | b1 | b2 | sub |
+|---|---|---|---|---|---|
+| `a1` | | 35.0 | 56.3 | 12.4 | 28.1 |
+| `a2` | 35.0 | | 10.1 | 77.6 | 52.8 |
+| `b1` | 56.3 | 10.1 | | 33.1 | 31.8 |
+| `b2` | 12.4 | 77.6 | 33.1 | | 50.0 |
+
+The sparse array before it had 19.4 fF between `a1` and `b1` and 15.9 fF between `a2` and `b2`.
 
 ## Using res_array
 
@@ -186,7 +221,7 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 | `benches/res_ratio.sp` | `res_abba8` | `ra_kohm`, `rb_kohm` and `ratio_ab` with 1 V across each | ratio 0.99 to 1.01 |
 | `benches/cap_ratio.sp` | `cap_cc` | `ca_pf`, `cb_pf` and `ratio_ab` at 1 MHz | ratio 0.99 to 1.01 |
 
-`signoff run` runs each bench at every corner of `signoff/prim.limits.toml` on the extracted netlist. `make compare` runs each again at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's own sheet values (`levelwake/hand.py`): the unit counts for the mirror, 250 ohm per square and 35 ohm um for each contact end of rppd, and 1.5 fF/um2 and 0.04 fF/um for cap_cmim. The extracted and schematic figures must agree within 1 % and the hand value within 5 %, except for the capacitor array, where 10 % is allowed for both because the extraction adds the capacitance of the routing. The run of `make compare` on this version gave 10.557 kohm against 10.28 kohm by hand for each resistor, and 4.2085 pF extracted, 4.0269 pF on the schematic and 4.0269 pF by hand for each capacitor.
+`signoff run` runs each bench at every corner of `signoff/prim.limits.toml` on the extracted netlist. `make compare` runs each again at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's own sheet values (`levelwake/hand.py`): the unit counts for the mirror, 250 ohm per square and 35 ohm um for each contact end of rppd, and 1.5 fF/um2 and 0.04 fF/um for cap_cmim. The extracted and schematic figures must agree within 1 % and the hand value within 5 %, except for the capacitor array, whose extracted figures must lie within 5 % of both because the extraction adds the capacitance of the routing. The run of `make compare` at the dense-array issue gave 10.557 kohm against 10.28 kohm by hand for each resistor, and 4.1024 pF (a) and 4.1018 pF (b) extracted against 4.0269 pF on the schematic and by hand for the capacitors, 1.84 % over.
 
 ## The detector block wur
 
@@ -237,7 +272,7 @@ Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a
 
 ## Demo cells
 
-`signoff/prim.toml` lists seven demo cells, and `levelwake/demos.py` gives the call that builds each of them.
+`signoff/prim.toml` lists eight demo cells, and `levelwake/demos.py` gives the call that builds each of them.
 
 | Cell | Call | Units | Dummies | Area (um2) | LVS |
 |---|---|---|---|---|---|
@@ -245,11 +280,12 @@ Two planted faults in `signoff/prim.toml` must make it fail. `abba_swapped` is a
 | `hbt_abba2` | `hbt_pair("npn13G2", pattern="ABBAABBA/BAABBAAB", dummies=1)` | 16 | 4 | 1327.7 | 20 devices, 7 ports |
 | `mirror_p112` | `mirror("sg13_lv_pmos", "1u", "4u", ratio="1:1:2", centroid=True, guard="ntap")` | 8 | 4 | 522.3 | 12 devices, 6 ports |
 | `mirror_n114` | `mirror("sg13_lv_nmos", "1u", "4u", ratio="1:1:4", centroid=True, guard="ptap")` | 12 | 4 | 639.86 | 16 devices, 6 ports |
-| `cap_44` | `cap_array(model="cap_cmim", units=[4, 4], centroid=True, unit="5u")` | 8 | 16 | 3026.5 | 24 devices, 5 ports |
+| `cap_44` | `cap_array(model="cap_cmim", units=[4, 4], centroid=True, unit="5u")` | 8 | 12 | 1029.4 | 20 devices, 5 ports |
 | `res_abba8` | `res_array(model="rppd", units=8, pattern="ABBAABBA", dummies=2, w="1u", l="10u")` | 8 | 4 | 679.21 | 12 devices, 5 ports |
-| `cap_cc` | `cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u")` | 32 | 28 | 21362 | 60 devices, 5 ports |
+| `cap_cc` | `cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u")` | 32 | 24 | 9671.4 | 56 devices, 5 ports |
+| `cap_pair` | `cap_array(model="cap_cmim", units=[16, 16], centroid=True, unit="12.9u", guard=None)` | 32 | 24 | 9018.4 | 56 devices, 5 ports |
 
-The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`CELL.area_um2`). That run ended in SIGNOFF PASS, with every cell clean in DRC, matched in LVS and extracted, and the mirror, resistor and capacitor benches met at every corner. `hbt_abba`, `mirror_p112`, `cap_44` and `res_abba8` are the client's calls exactly as written, and `cap_cc` holds two 4 pF capacitors, the size of the detector's coupling capacitors.
+The areas and device counts are those that `signoff run signoff/prim.toml` reported on this version (`CELL.area_um2`). That run ended in SIGNOFF PASS, with every cell clean in DRC, matched in LVS and extracted, and the mirror, resistor and capacitor benches met at every corner. `hbt_abba`, `mirror_p112`, `cap_44` and `res_abba8` are the client's calls exactly as written, and `cap_cc` holds two 4 pF capacitors, the size of the detector's coupling capacitors. `cap_pair` is the same pair without a ring, as the detector will place it over its HBT array. The cap_array rows are from the run at the dense-array issue, which also ended in SIGNOFF PASS.
 
 ## Kit facts
 
