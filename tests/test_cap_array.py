@@ -109,7 +109,7 @@ def test_cap_pair_demo(run_dir, tmp_path):
     assert outline_ratio(gds, [16, 16], 12.9) <= 2
     report = run_check(gds, guard=None)
     assert report.misses == []
-    assert "ring: none asked for" in report.lines
+    assert "ring: none asked for, and no Activ, pSD or nSD in the array" in report.lines
 
 
 # No guard ring
