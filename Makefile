@@ -44,7 +44,7 @@ wur: build/wur.spice
 signoff-wur: build/wur.spice
 	signoff run signoff/wur.toml
 
-# Nominal threshold VTH(T) of the offset bench; rewrites benches/wur_vth.csv
+# Nominal trips of the offset bench; rewrites benches/wur_vth.csv and benches/wur_falling.csv
 vth: build/wur.spice
 	$(PY) -m levelwake.bench.vth
 

@@ -19,7 +19,7 @@ First review
      - At -25 dBm the detector shift is about two thirds of the first estimate. The source resistance against the input reactance and the base-emitter capacitance against Cf had been left out, and with the worst offset the shift fell below the trip point.
      - serious
      - Spec rows ``signal_margin`` and ``idle_margin`` in ``signoff/wur.limits.toml``, at every corner.
-     - Not built yet. The detector benches must come first.
+     - ``idle_margin`` exists on the schematic (see S4); ``signal_margin`` waits for the pattern bench.
    * - 2
      - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
      - serious
@@ -103,8 +103,8 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
-     - Spec rows ``idle_margin`` and ``noise_model``, open as ``wur:spec:idle_margin`` and ``wur:spec:noise_model``
-     - Not built yet. The comparator exists; the noise bench must come first. In the shared-emitter block the HBT pair is the comparator's input pair, so its noise and that of the PMOS mirror are the comparator's own.
+     - Spec rows ``idle_margin`` and ``noise_model`` (both pass on the schematic; ``wur:spec:idle_margin`` and ``wur:spec:noise_model`` wait for the layout)
+     - Exists on the schematic. ``benches/wur_noise.py`` runs ``.noise`` at the no-RF operating point, as the noise issue asked, not at the trip point: there cd sits near vdd and the first stage's gain is about 6, so the mirror in triode adds to the noise, and the trip point was not simulated. The noise at cd is referred to v(bd) - v(br) through that gain and integrated from 312.5 Hz to the first stage's bandwidth. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the pair's collector shot noise is 75 nV/rtHz against 73 nV/rtHz by hand (``tests/test_noise.py``). The trnoise current at br of the idle bench is sized from the same run of its own corner and sample, and ``noise.ratio``, the transient's rms over the ``.noise`` one over the same band, was 0.964 at typical and 0.954 at slow_hot in ``signoff sim signoff/wur.toml noise --schematic`` at the noise issue. ``idle_margin`` subtracts six times that rms (61 uV to 72 uV over the corners) from the falling trip; its least value there was 0.743 mV at slow_cold.
    * - S5
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
      - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.
@@ -113,8 +113,8 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S6
      - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
      - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.
-     - Spec row ``no_toggle_mismatch``, open as ``wur:spec:no_toggle_mismatch``
-     - Not built yet. The idle bench must come first.
+     - Spec row ``no_toggle_mismatch`` (passes on the schematic; ``wur:spec:no_toggle_mismatch`` waits for the layout)
+     - Exists on the schematic. ``levelwake/bench/idle.py`` adds one toggle when out is high at any point of the 32 bit times and one when the mean supply current is under 50 nA, a third of the least current of a started block; ``tests/test_idle.py`` fails a recorded out that stays high and a supply trace of a reference that never started. In ``signoff sim signoff/wur.toml idle --schematic`` at the noise issue no corner and none of the 48 samples toggled.
 
 Review of the shared-emitter block
 ----------------------------------

@@ -1,0 +1,21 @@
+* Idle wur: no RF for 32 bit times, with the block's own noise injected at br
+* The 10 us supply ramp starts the block, which has 1 ms to settle (the startup row's limit), and
+* 32 bit times of 100 us follow, from 1.01 ms to 4.21 ms. The trnoise current at br is sized from
+* the .noise run of the same corner and sample. The run is bounded by its stop time and by
+* 200000 time steps.
+.param na=0 nt=2u
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrf rfs 0 0
+rrf rfs rf 50
+inoise 0 br dc 0 trnoise({na} {nt} 0 0)
+xdut rf out br vdd 0 wur
+
+.control
+set num_threads=1
+option method=gear maxord=1
+stop after 200000
+tran 0.1u 4.21m 0 2u
+let idd = -i(vdd)
+wrdata idle.dat v(out) idd v(vdd)
+.endc
+.end

@@ -1,0 +1,19 @@
+* Transient of wur with only the trnoise current at br, no RF
+* The 10 us supply ramp starts the block; the noise of v(bd) - v(br) is read after 1 ms. The run is
+* bounded by its stop time and by 200000 time steps.
+.param na=0 nt=2u
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrf rfs 0 0
+rrf rfs rf 50
+inoise 0 br dc 0 trnoise({na} {nt} 0 0)
+xdut rf out br vdd 0 wur
+
+.control
+set num_threads=1
+option method=gear maxord=1
+stop after 200000
+tran 0.1u 7.4m 0 2u
+let difference = v(xdut.bd) - v(br)
+wrdata noise_tran.dat difference v(out)
+.endc
+.end
