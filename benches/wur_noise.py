@@ -1,4 +1,4 @@
-"""Noise bench of wur: input-referred noise from .noise, and the trnoise transient that models it."""
+"""Noise bench of wur: input-referred noise from .noise, and the transient noise source that models it."""
 
 import os
 import sys
@@ -16,10 +16,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures, _ = noise_figures(folder)
-        for name in ("density_nv", "band_khz", "rms_uv", "current_pa", "gain"):
+        for name in ("density_nv", "peak_nv", "peak_hz", "band_khz", "rms_uv", "current_pa", "gain"):
             print(f"{name} = {figures[name]:.6g}", flush=True)
 
-        # Only the trnoise source at br, at the same no-RF point
+        # Only the noise source at br, at the same no-RF point
         deck = signoff_deck("benches/wur_noise_tran.sp", {"na": figures["_amplitude"], "nt": NOISE_STEP_S})
         _, (trace,) = run(folder / "tran", deck, ["noise_tran.dat"])
         rows = reaches(read_trace(trace, 2), 7.4e-3)

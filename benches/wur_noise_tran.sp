@@ -1,11 +1,14 @@
-* Transient of wur with only the trnoise current at br, no RF
+* Transient of wur with only the noise current at br, no RF
+* The current is trrandom, Gaussian and held for each step nt, which has the low-frequency density
+* of a trnoise source of the same rms and step; trnoise draws differ from run to run, and trrandom
+* follows the run's seed.
 * The 10 us supply ramp starts the block; the noise of v(bd) - v(br) is read after 1 ms. The run is
 * bounded by its stop time and by 200000 time steps.
 .param na=0 nt=2u
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrf rfs 0 0
 rrf rfs rf 50
-inoise 0 br dc 0 trnoise({na} {nt} 0 0)
+inoise 0 br dc 0 trrandom(2 {nt} 0 {na} 0)
 xdut rf out br vdd 0 wur
 
 .control

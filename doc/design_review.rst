@@ -104,7 +104,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
      - Spec rows ``idle_margin`` and ``noise_model`` (both pass on the schematic; ``wur:spec:idle_margin`` and ``wur:spec:noise_model`` wait for the layout)
-     - Exists on the schematic. ``benches/wur_noise.py`` runs ``.noise`` at the no-RF operating point, as the noise issue asked, not at the trip point: there cd sits near vdd and the first stage's gain is about 6, so the mirror in triode adds to the noise, and the trip point was not simulated. The noise at cd is referred to v(bd) - v(br) through that gain and integrated from 312.5 Hz to the first stage's bandwidth. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the pair's collector shot noise is 75 nV/rtHz against 73 nV/rtHz by hand (``tests/test_noise.py``). The trnoise current at br of the idle bench is sized from the same run of its own corner and sample, and ``noise.ratio``, the transient's rms over the ``.noise`` one over the same band, was 0.964 at typical and 0.954 at slow_hot in ``signoff sim signoff/wur.toml noise --schematic`` at the noise issue. ``idle_margin`` subtracts six times that rms (61 uV to 72 uV over the corners) from the falling trip; its least value there was 0.743 mV at slow_cold.
+     - Exists on the schematic. ``benches/wur_noise.py`` runs ``.noise`` at the no-RF operating point, as the noise issue asked, not at the trip point: there cd sits near vdd and the first stage's gain is about 6, so the mirror in triode adds to the noise, and the trip point was not simulated. The noise at cd is referred to v(bd) - v(br) through that gain and integrated from 312.5 Hz to the first stage's bandwidth. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the pair's collector shot noise is 75 nV/rtHz against 73 nV/rtHz by hand (``tests/test_noise.py``). The noise current at br of the idle bench (trrandom, which follows the run's seed, where trnoise does not) is sized from the same run of its own corner and sample, and ``noise.ratio``, the transient's rms over the ``.noise`` one over the same band, was 1.002 at typical and 1.005 at slow_hot in ``signoff sim signoff/wur.toml noise --schematic`` at the noise issue. ``idle_margin`` subtracts six times that rms (61 uV to 72 uV over the corners) from the falling trip; its least value there was 0.743 mV at slow_cold.
    * - S5
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
      - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.

@@ -11,7 +11,7 @@ import numpy
 import pytest
 
 from levelwake import LevelwakeError
-from levelwake.bench.noise import (band_edge, band_noise, band_rms, input_density, integrate, reaches, trnoise_amplitude,
+from levelwake.bench.noise import (band_edge, band_noise, band_rms, input_density, integrate, reaches, source_rms,
                                    worst)
 from levelwake.bench.trips import read_trace
 from levelwake.kit import kit_root
@@ -63,11 +63,11 @@ def test_integral_outside_the_sweep_fails():
         integrate(points, 1, 1000)
 
 
-def test_trnoise_amplitude_by_hand():
+def test_source_rms_by_hand():
     # 1e-26 A2/Hz with a 2 us step: sqrt(1e-26 / 4e-6) = 5e-11 A
-    assert trnoise_amplitude(1e-26, 2e-6) == pytest.approx(5e-11)
+    assert source_rms(1e-26, 2e-6) == pytest.approx(5e-11)
     with pytest.raises(LevelwakeError):
-        trnoise_amplitude(0.0, 2e-6)
+        source_rms(0.0, 2e-6)
 
 
 def test_band_rms_of_white_noise():
@@ -192,3 +192,9 @@ def test_transient_cut_short_fails():
     assert reaches(rows, 4.99e-3) == rows
     with pytest.raises(LevelwakeError, match="before its stop time"):
         reaches(rows, 7.4e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_density_in_both_orders(order):
+    densities = dict(list({312.5: 410e-9, 1000.0: 238e-9, 10000.0: 230e-9}.items())[::order])
+    assert worst(densities) == (312.5, 410e-9)

@@ -1,4 +1,4 @@
-"""Input-referred noise of wur, its trnoise sizing, and the runs of the noise and idle benches."""
+"""Input-referred noise of wur, the sizing of its noise source at br, and the runs of the noise and idle benches."""
 
 import math
 import os
@@ -62,10 +62,10 @@ def band_noise(density, high, low=BAND_LOW_HZ):
     return math.sqrt(power), power / transfer
 
 
-def trnoise_amplitude(current_density, step=NOISE_STEP_S):
-    """The rms of a trnoise current with one sample a step that has the given one-sided white density."""
+def source_rms(current_density, step=NOISE_STEP_S):
+    """The rms of a random current with one new sample a step whose one-sided density at low frequency is given."""
     if current_density <= 0 or step <= 0:
-        raise LevelwakeError(f"a trnoise source needs a positive density and step, not {current_density:g} "
+        raise LevelwakeError(f"a noise source needs a positive density and step, not {current_density:g} "
                              f"and {step:g}")
     return math.sqrt(current_density / (2 * step))
 
@@ -132,7 +132,7 @@ def reaches(rows, stop):
 
 
 def noise_figures(folder):
-    """Run the .noise deck; the input-referred density, its band and the trnoise sizing."""
+    """Run the .noise deck; the input-referred density, its band and the sizing of the noise current at br."""
     result, (ac_path, noise_path) = run(Path(folder) / "noise", signoff_deck("benches/wur_noise.sp"),
                                         ["noise_ac.dat", "noise_out.dat"])
     ac_rows = read_trace(ac_path, 2)
@@ -140,6 +140,8 @@ def noise_figures(folder):
     high = band_edge(ac_rows)
     rms, current_density = band_noise(density, high)
     at_1k = math.sqrt(integrate([(f, d ** 2) for f, d, _ in density], 990, 1010) / 20)
-    return {"density_nv": at_1k * 1e9, "band_khz": high / 1e3, "rms_uv": rms * 1e6,
-            "current_pa": trnoise_amplitude(current_density) * 1e12, "gain": ac_rows[0][1],
-            "_high": high, "_rms": rms, "_amplitude": trnoise_amplitude(current_density)}, result.stdout
+    peak_hz, peak = worst({frequency: value for frequency, value, _ in density if BAND_LOW_HZ <= frequency <= high})
+    return {"density_nv": at_1k * 1e9, "peak_nv": peak * 1e9, "peak_hz": peak_hz,
+            "band_khz": high / 1e3, "rms_uv": rms * 1e6,
+            "current_pa": source_rms(current_density) * 1e12, "gain": ac_rows[0][1],
+            "_high": high, "_rms": rms, "_amplitude": source_rms(current_density)}, result.stdout

@@ -241,9 +241,9 @@ The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of 
 
 `benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`).
 
-The noise bench (`benches/wur_noise.py`, a signoff command that runs `benches/wur_noise.sp` and `benches/wur_noise_tran.sp`) takes the operating point with no RF, where cd sits near vdd and the first stage's gain from v(bd) - v(br) to cd is about 6. `.noise` gives the noise at cd from every device, and `.ac` with a test current at br gives that gain and the transfer from a current at br to v(bd) - v(br). The noise referred to the input is integrated from 312.5 Hz (the inverse of 32 bit times) up to the first stage's 3 dB bandwidth, and a white trnoise current at br (one sample every 2 us) is sized to give the same rms through that transfer. A transient with only that source then reads the rms of v(bd) - v(br) over the same band from its spectrum, and `noise.ratio` is that rms over the `.noise` one. `levelwake/bench/noise.py` holds the arithmetic. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the collector shot noise of the pair is 75 nV/rtHz against 73 nV/rtHz by hand (`tests/test_noise.py`); the mirror in triode, the cascodes and the bias make up the rest.
+The noise bench (`benches/wur_noise.py`, a signoff command that runs `benches/wur_noise.sp` and `benches/wur_noise_tran.sp`) takes the operating point with no RF, where cd sits near vdd and the first stage's gain from v(bd) - v(br) to cd is about 6. `.noise` gives the noise at cd from every device, and `.ac` with a test current at br gives that gain and the transfer from a current at br to v(bd) - v(br). The noise referred to the input is integrated from 312.5 Hz (the inverse of 32 bit times) up to the first stage's 3 dB bandwidth, and a white noise current at br (a trrandom source, Gaussian with a new sample every 2 us, because a trnoise source draws differently in every run and trrandom follows the run's seed) is sized to give the same rms through that transfer. A transient with only that source then reads the rms of v(bd) - v(br) over the same band from its spectrum, and `noise.ratio` is that rms over the `.noise` one. `levelwake/bench/noise.py` holds the arithmetic. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the collector shot noise of the pair is 75 nV/rtHz against 73 nV/rtHz by hand (`tests/test_noise.py`); the mirror in triode, the cascodes and the bias make up the rest.
 
-The idle bench (`benches/wur_idle.py` with `benches/wur_idle.sp`) sizes the same trnoise current from its own corner and sample, starts the block from the 10 us ramp, allows 1 ms for start-up and then runs 32 bit times with the RF source at 0 V. `levelwake/bench/idle.py` prints `idd_ua`, the mean supply current over the 32 bit times, and `toggles`, which counts every crossing of out through half the supply and adds one when out is high at any point and one when the supply current is under 50 nA, which only a dead reference draws. `margin_mv` is the corner's falling trip less 2 mV and six times the rms input noise. The falling trips come from `benches/wur_falling.csv`, which `make vth` writes from the offset bench at each corner and its own temperature.
+The idle bench (`benches/wur_idle.py` with `benches/wur_idle.sp`) sizes the same noise current from its own corner and sample, starts the block from the 10 us ramp, allows 1 ms for start-up and then runs 32 bit times with the RF source at 0 V. `levelwake/bench/idle.py` prints `idd_ua`, the mean supply current over the 32 bit times, and `toggles`, which counts every crossing of out through half the supply and adds one when out is high at any point and one when the supply current is under 50 nA, which only a dead reference draws. `margin_mv` is the corner's falling trip less 2 mV and six times the rms input noise. The falling trips come from `benches/wur_falling.csv`, which `make vth` writes from the offset bench at each corner and its own temperature.
 
 | Corner | Input noise (uV rms) | Idle current (uA) | Toggles | Idle margin (mV) |
 |---|---|---|---|---|
@@ -253,7 +253,7 @@ The idle bench (`benches/wur_idle.py` with `benches/wur_idle.sp`) sizes the same
 | fast_hot | 71.89 | 0.442 | 0 | 1.283 |
 | fast_cold | 65.59 | 0.291 | 0 | 0.765 |
 
-The table is from `signoff sim signoff/wur.toml idle --schematic` at the noise issue, which also ran 16 mismatch samples at typical, slow_hot and fast_hot without a toggle. `noise.ratio` was 0.964 at typical and 0.954 at slow_hot in `signoff sim signoff/wur.toml noise --schematic`.
+The table is from `signoff sim signoff/wur.toml idle --schematic` at the noise issue, which also ran 16 mismatch samples at typical, slow_hot and fast_hot without a toggle. `noise.ratio` was 1.002 at typical and 1.005 at slow_hot in `signoff sim signoff/wur.toml noise --schematic` with the trrandom source.
 
 ## Sizing
 
