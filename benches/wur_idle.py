@@ -19,7 +19,7 @@ def main():
             raise LevelwakeError("SIGNOFF_CORNER is not set: run this bench from signoff")
 
         # Size the noise at br from this corner and sample's own .noise run
-        noise, _ = noise_figures(folder)
+        noise = noise_figures(folder)
         print(f"noise_rms_uv = {noise['rms_uv']:.6g}", flush=True)
         deck = signoff_deck("benches/wur_idle.sp", {"na": noise["_amplitude"], "nt": NOISE_STEP_S})
         _, (trace,) = run(folder / "idle", deck, ["idle.dat"])

@@ -7,15 +7,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from levelwake import LevelwakeError  # noqa: E402
-from levelwake.bench.noise import (BAND_LOW_HZ, NOISE_STEP_S, SETTLED_S, band_rms, noise_figures, reaches,  # noqa: E402
-                                   run, signoff_deck)
-from levelwake.bench.trips import read_trace  # noqa: E402
+from levelwake.bench.noise import (BAND_LOW_HZ, NOISE_STEP_S, SETTLED_S, band_rms, noise_figures, run,  # noqa: E402
+                                   signoff_deck)
+from levelwake.bench.trips import reaches, read_trace  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures, _ = noise_figures(folder)
+        figures = noise_figures(folder)
         for name in ("density_nv", "peak_nv", "peak_hz", "band_khz", "rms_uv", "current_pa", "gain"):
             print(f"{name} = {figures[name]:.6g}", flush=True)
 

@@ -11,9 +11,9 @@ import numpy
 import pytest
 
 from levelwake import LevelwakeError
-from levelwake.bench.noise import (band_edge, band_noise, band_rms, input_density, integrate, reaches, source_rms,
+from levelwake.bench.noise import (band_edge, band_noise, band_rms, input_density, integrate, source_rms,
                                    worst)
-from levelwake.bench.trips import read_trace
+from levelwake.bench.trips import reaches, read_trace
 from levelwake.kit import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -124,24 +124,17 @@ def run(folder, deck, outputs):
     return result, paths
 
 
-def reaches(rows, stop):
-    """The rows of a transient that reached its stop time; one that met its step bound fails."""
-    if rows[-1][0] < stop * (1 - 1e-6):
-        raise LevelwakeError(f"the transient ends at {rows[-1][0]:g} s, before its stop time of {stop:g} s")
-    return rows
-
-
 def noise_figures(folder):
     """Run the .noise deck; the input-referred density, its band and the sizing of the noise current at br."""
-    result, (ac_path, noise_path) = run(Path(folder) / "noise", signoff_deck("benches/wur_noise.sp"),
-                                        ["noise_ac.dat", "noise_out.dat"])
+    _, (ac_path, noise_path) = run(Path(folder) / "noise", signoff_deck("benches/wur_noise.sp"),
+                                   ["noise_ac.dat", "noise_out.dat"])
     ac_rows = read_trace(ac_path, 2)
     density = input_density(ac_rows, read_trace(noise_path, 1))
     high = band_edge(ac_rows)
     rms, current_density = band_noise(density, high)
     at_1k = math.sqrt(integrate([(f, d ** 2) for f, d, _ in density], 990, 1010) / 20)
     peak_hz, peak = worst({frequency: value for frequency, value, _ in density if BAND_LOW_HZ <= frequency <= high})
-    return {"density_nv": at_1k * 1e9, "peak_nv": peak * 1e9, "peak_hz": peak_hz,
-            "band_khz": high / 1e3, "rms_uv": rms * 1e6,
-            "current_pa": source_rms(current_density) * 1e12, "gain": ac_rows[0][1],
-            "_high": high, "_rms": rms, "_amplitude": source_rms(current_density)}, result.stdout
+    amplitude = source_rms(current_density)
+    return {"density_nv": at_1k * 1e9, "peak_nv": peak * 1e9, "peak_hz": peak_hz, "band_khz": high / 1e3,
+            "rms_uv": rms * 1e6, "current_pa": amplitude * 1e12, "gain": ac_rows[0][1],
+            "_high": high, "_rms": rms, "_amplitude": amplitude}

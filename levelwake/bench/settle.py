@@ -9,7 +9,7 @@ its supply current is leakage, so it never reads as settled.
 """
 
 from levelwake import LevelwakeError
-from levelwake.bench.trips import read_trace
+from levelwake.bench.trips import reaches, read_trace
 
 COLUMNS = ("out", "bd", "br", "idd", "vdd", "rs")
 BASE_TOLERANCE_V = 0.5e-3
@@ -21,10 +21,7 @@ STARTED_RS_V = 10e-3
 
 def read_run(path, stop_s):
     """The rows of one run, which must reach its stop time; a run cut short by the step bound fails."""
-    rows = read_trace(path, len(COLUMNS))
-    if rows[-1][0] < stop_s * (1 - 1e-6):
-        raise LevelwakeError(f"{path} ends at {rows[-1][0]:g} s, before the run's stop time of {stop_s:g} s: "
-                             "the run met its step bound or stopped")
+    rows = reaches(read_trace(path, len(COLUMNS)), stop_s, str(path))
     for earlier, later in zip(rows, rows[1:]):
         if later[0] < earlier[0]:
             raise LevelwakeError(f"{path}: time runs backwards at {later[0]:g} s")

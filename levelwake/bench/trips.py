@@ -35,6 +35,14 @@ def read_trace(path, columns=3):
     return rows
 
 
+def reaches(rows, stop, name="the transient"):
+    """The rows of a transient that reached its stop time; one that met its step bound or stopped fails."""
+    if rows[-1][0] < stop * (1 - 1e-6):
+        raise LevelwakeError(f"{name} ends at {rows[-1][0]:g} s, before its stop time of {stop:g} s: "
+                             "the run met its step bound or stopped")
+    return rows
+
+
 def crossings(rows, start, stop):
     """Every crossing of out through half the supply between start and stop, as (time, difference, rising)."""
     found = []
