@@ -1,9 +1,11 @@
 """Run the kit's PCells in KLayout and keep the device cells."""
 
+import fcntl
 import hashlib
 import json
 import os
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -12,6 +14,10 @@ from levelwake.kit import PCELL_LIBRARY, TECHNOLOGY, klayout_path
 
 SCRIPT = Path(__file__).with_name("pcell_klayout.py")
 TIMEOUT = 600
+
+# The kit's PCell library writes and deletes /tmp/via_stack_code_pre.py each time it loads, so two
+# KLayout runs at once can lose it. Every run takes this lock, whichever process starts it.
+LOCK = Path(tempfile.gettempdir()) / "levelwake_klayout_pcells.lock"
 
 
 class PcellRunner:
@@ -56,8 +62,10 @@ class PcellRunner:
         # Run KLayout headless on the kit's PCell library
         start = time.monotonic()
         try:
-            result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"spec={spec}"],
-                                    env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+            with open(LOCK, "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"spec={spec}"],
+                                        env=environment, capture_output=True, text=True, timeout=TIMEOUT)
         except FileNotFoundError:
             raise LevelwakeError("klayout is not on PATH; the kit's PCells need it") from None
         except subprocess.TimeoutExpired:

@@ -25,16 +25,6 @@ def pair_pattern(units):
     return "/".join(PAIR_ROWS[row % 2] for row in range(units // 8))
 
 
-def _outline(request):
-    # Retry once, because the kit's PCell library shares a scratch file in /tmp between concurrent KLayout runs
-    try:
-        return _build(request)
-    except LevelwakeError as error:
-        print(f"sizing: {request[0]} {request[1]} failed once, retrying: {str(error).splitlines()[0]}", flush=True)
-        time.sleep(2)
-        return _build(request)
-
-
 def _build(request):
     kind, size, run_dir = request
     start = time.monotonic()
@@ -54,7 +44,7 @@ def outlines(units, mirrors, folder, workers=None):
     requests += [("mirror", size, Path(folder) / f"mirror_w{size[0]:g}_l{size[1]:g}") for size in mirrors]
     print(f"sizing: building {len(requests)} candidate primitives", flush=True)
     with ProcessPoolExecutor(max_workers=min(workers or 4, 4)) as pool:
-        results = list(pool.map(_outline, requests))
+        results = list(pool.map(_build, requests))
     found = {}
     for (kind, size, _), (width, height, seconds) in zip(requests, results):
         found[(kind, size)] = (width, height)
