@@ -19,7 +19,7 @@ First review
      - At -25 dBm the detector shift is about two thirds of the first estimate. The source resistance against the input reactance and the base-emitter capacitance against Cf had been left out, and with the worst offset the shift fell below the trip point.
      - serious
      - Spec rows ``signal_margin`` and ``idle_margin`` in ``signoff/wur.limits.toml``, at every corner.
-     - ``idle_margin`` exists on the schematic (see S4); ``signal_margin`` waits for the pattern bench.
+     - Both exist on the schematic. ``idle_margin`` is described under S4. ``signal_margin`` comes from the pattern bench's margin run (``benches/README.md``): under a steady -25 dBm carrier the forced difference is ramped back from -8 mV, and the difference at which out rises, against the signal, less 2 mV is the figure. ``tests/test_pattern.py`` checks the ramp's reader by hand, just either side of 0 mV. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue the least margin was 0.716 mV at slow_hot, and 2.075 mV to 2.798 mV at the other corners. That run's ramp stepped evenly; on uneven steps the same margin read 0.47 mV low (see finding 4). The extracted items wait for the layout (``wur:spec:signal_margin``).
    * - 2
      - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
      - serious
@@ -29,12 +29,12 @@ First review
      - The carrier bench cannot measure its figure from the slope of det. After the carrier changes, det falls fast enough that Isink + Cf dv/dt turns negative, and the slope that matters is smaller than the tolerance and the ripple.
      - serious
      - Spec row ``carrier_equivalence``, taken from ``.ac`` of the extracted input network at both carriers, and the once-off settled 2.4 GHz transient at the typical corner.
-     - Not built yet. The carrier bench must come first.
+     - Exists on the schematic. ``benches/wur_carrier.sp`` runs ``.op`` and one ``.ac`` point at 2.4 GHz and one at the 1 MHz simulation carrier, and its post script ``benches/wur_carrier.py`` turns the junction amplitudes into VT ln I0(A/VT) at -25 dBm and at the pattern bench's amplitude, 0.5 dB lower. ``tests/test_carrier.py`` checks the source amplitude (35.57 mV at -25 dBm) and the shift against A^2/(4 VT) and a five-term series of I0 by hand. In ``signoff sim signoff/wur.toml carrier --schematic`` at the carrier issue ``carrier.ratio`` was 1.049 (slow_cold) to 1.126 (fast_hot). The once-off settled 2.4 GHz transient has not been run (``levelwake:once:rf_reference``).
    * - 4
      - The simulation carrier of about 1 MHz leaves ripple on det as large as the threshold.
      - serious
      - The figure ``pattern.ripple_mv``, and the once-off run of the pattern bench at half the time step and a tenfold tighter tolerance, which must give the same errors and margin.
-     - Not built yet. The pattern bench must come first.
+     - ``pattern.ripple_mv`` exists on the schematic: the largest peak-to-peak of v(cd) over one carrier period with the carrier on, less its trend, worst of the three decodings (hand test in ``tests/test_pattern.py``). It was 33 mV (slow_cold) to 126 mV (fast_hot) in ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue, and at fast_hot out chattered once in the -2 mV decoding (see finding 14). The once-off run at half the step and a tenfold tighter tolerance has not been run (``levelwake:once:pattern_convergence``). The decodings step on breakpoints a third of a carrier period apart, on which v(bd) jumped by up to 0.5 mV in the step study (``benches/study/README.md``), and the margin run steps evenly, 16 times a period, on an XSPICE clock. A decoding took 28,500 to 37,600 points, 116 s to 231 s with eight runs on eight cores, against the plan's 2 minutes (``levelwake:budget:pattern_minutes``).
    * - 5
      - The start-up row passes a block whose reference never starts, because a dead block is static and reads as settled.
      - serious
@@ -94,12 +94,12 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - With hysteresis, a part at the allowed -2 mV offset can latch high after the first RF bit, and no row measures the falling trip point.
      - The trip sweep runs in both directions. ``idle_margin`` is taken from the falling trip and ``signal_margin`` from the rising one.
      - Spec rows ``idle_margin`` and ``signal_margin``, open as ``wur:spec:idle_margin`` and ``wur:spec:signal_margin``
-     - The sweep in both directions exists: ``benches/wur_offset.sp`` prints ``rising_mv`` and ``falling_mv``. The block has no hysteresis, so the two differ only by the sweep's own lag (0.02 mV to 0.04 mV in ``python -m levelwake.bench.vth``). The idle and pattern benches that turn them into margins are not built yet.
+     - Exists on the schematic. ``benches/wur_offset.sp`` prints ``rising_mv`` and ``falling_mv``, and the block has no hysteresis, so the two differ only by the sweep's own lag (0.02 mV to 0.04 mV in ``python -m levelwake.bench.vth``). ``idle_margin`` is taken from the falling trip. ``signal_margin`` is the point at which out rises again under a steady carrier as the forced difference returns from -8 mV, which is the rising trip with the carrier on; out rises late on the ramp, so the figure errs low (see finding 1).
    * - S3
      - The pattern is never decoded with an offset in place, and the static margins leave nothing for time or noise.
      - The pattern bench also runs at every corner with +2 mV and -2 mV injected at det and ref and with noise on. ``pattern.errors`` is the worst count.
      - Spec row ``pattern_errors``, open as ``wur:spec:pattern_errors``
-     - Not built yet. The pattern bench must come first. For the shared-emitter block the offset is forced as the probed difference v(bd) - v(br) at br (finding 15), not at det and ref.
+     - Exists on the schematic. ``benches/wur_pattern.py`` decodes the word with no forced difference and with v(bd) - v(br) forced to +2 mV and -2 mV at br (finding 15), with the noise current of the idle bench on, and ``pattern.errors`` is the worst of the three. ``tests/test_pattern.py`` decodes a recorded out trace and that trace with a flipped bit, a glitch and a late edge planted in it, each counted by hand. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue every decoding gave 0 errors except the -2 mV decoding at fast_hot, where out fell and rose again within 1 us of the rising edge of the word's last bit (2 errors, ``wur:spec:pattern_errors``, see finding 14).
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
@@ -109,7 +109,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
      - The channel length of the MOS part of Cf is bounded by a hand calculation of its channel resistance at 2.4 GHz, and that resistance is put in the carrier bench. The alternative is to build enough of Cf as MIM.
      - Spec row ``carrier_equivalence``, open as ``wur:spec:carrier_equivalence``
-     - Cf is MIM (cap_cmim, 73 um by 73 um, 8 pF, e to vss) in ``schematics/wur.sch``, so it has no channel resistance to bound. A thin-oxide PMOS Cf with its gate on e was rejected because its gate current into e (31 nA at the typical corner and 162 nA at fast_hot for 800 um2, in a scratch ngspice run) is of the order of the tail current. The study deck ``benches/study/mos_cap_2g4.sp`` stays for any MOS capacitor the layout may need. The carrier bench is not built yet.
+     - Cf is MIM (cap_cmim, 73 um by 73 um, 8 pF, e to vss) in ``schematics/wur.sch``, so it has no channel resistance to bound. A thin-oxide PMOS Cf with its gate on e was rejected because its gate current into e (31 nA at the typical corner and 162 nA at fast_hot for 800 um2, in a scratch ngspice run) is of the order of the tail current. ``tests/test_carrier.py`` reads ``build/wur.spice`` and requires that no MOS device has its gate on e and that every capacitor on e is a cap_cmim, and bounds the kit model's 55 mOhm series resistance at 0.73 % of Cf's reactance at 2.4 GHz. Its hand value of the study deck's MOS capacitor, a distributed RC line with both ends grounded, gives 186 ohm against the twenty-segment deck's 62.8 ohm, and stays as a listed miss (``levelwake:miss:channel_line``). ``carrier_equivalence`` passes on the schematic (see finding 3).
    * - S6
      - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
      - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.
@@ -136,16 +136,16 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 13
      - The first stage is too slow to decide at the offset margin.
      - The decision delay in the sizing report at slow_hot and slow_cold with 2 mV forced against the signal; ``pattern_errors`` with the +2 mV and -2 mV decodings.
-     - ``python -m levelwake.sizing wur`` simulates the block with a 1 MHz carrier of 35.6 mV open-circuit peak and gives 7.0 us at slow_cold and 7.4 us at slow_hot, with v(bd) - v(br) at -2.000 mV. The cascodes and a clamp on cd that keeps them in saturation are in the schematic. The pattern bench is not built yet.
+     - ``python -m levelwake.sizing wur`` simulates the block with a 1 MHz carrier of 35.6 mV open-circuit peak and gives 7.0 us at slow_cold and 7.4 us at slow_hot, with v(bd) - v(br) at -2.000 mV. The cascodes and a clamp on cd that keeps them in saturation are in the schematic. The pattern bench's +2 mV and -2 mV decodings gave 0 errors at every corner but one: at fast_hot the -2 mV decoding chattered once at a rising edge (see S3 and finding 14).
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. The pattern bench, which counts chatter, is not built yet.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Larger collector filter capacitors, a second pole ahead of cd or hysteresis in the gain stage would answer it; none is drawn yet. It stands open as ``levelwake:plan:carrier_ripple`` and ``wur:spec:pattern_errors``.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
-     - Exists for the offset bench. Its source at br is a servo that holds v(bd) - v(br) on the swept value, and the post script prints ``force_error_mv`` at the start of the sweep. ``tests/test_offset.py`` requires it within 0.05 mV at typical and slow_hot. The idle and pattern benches are not built yet.
+     - Exists for the offset and pattern benches. The offset bench's source at br is a servo that holds v(bd) - v(br) on the swept value, and the post script prints ``force_error_mv`` at the start of the sweep. ``tests/test_offset.py`` requires it within 0.05 mV at typical and slow_hot. The pattern bench forces a DC current at br solved from the noise run's transfer at 10 Hz and the first decoding's own idle difference, prints the difference it probed over the idle bits, and fails a decoding more than 0.1 mV off; at the carrier issue it probed +2.000 mV and -1.999 mV to -2.000 mV at every corner. The idle bench forces nothing.
    * - 16
      - Cf as an NMOS on e is in depletion.
      - ``carrier_equivalence`` at every corner.
-     - Cf is MIM, so it has neither depletion nor channel resistance (see S5). ``carrier_equivalence`` stays open until the carrier bench exists.
+     - Cf is MIM, so it has neither depletion nor channel resistance (see S5). ``carrier_equivalence`` passes on the schematic at every corner (see finding 3) and waits for the layout (``wur:spec:carrier_equivalence``).

@@ -97,19 +97,28 @@ def worst(figures):
     return name, figures[name]
 
 
-def signoff_deck(path, parameters=None):
-    """A bench deck with signoff's header and netlist included after its title, and its .param line set."""
+def signoff_deck(path, parameters=None, lines=None):
+    """A bench deck with signoff's header and netlist included after its title, its .param line set,
+    and each line whose first word is a key of lines replaced by that entry."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise LevelwakeError(f"{missing.args[0]} is not set: run this bench from signoff") from None
-    lines = Path(path).read_text().splitlines()
+    text = Path(path).read_text().splitlines()
     body = [f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
+    replaced = set()
+    for line in text[1:]:
         if parameters and line.startswith(".param "):
             line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+        word = line.split()[0] if line.split() else ""
+        if lines and word in lines:
+            line = lines[word]
+            replaced.add(word)
         body.append(line)
-    return "\n".join([lines[0]] + body) + "\n"
+    missing = set(lines or {}) - replaced
+    if missing:
+        raise LevelwakeError(f"{path} has no line for {', '.join(sorted(missing))}")
+    return "\n".join([text[0]] + body) + "\n"
 
 
 def run(folder, deck, outputs):
@@ -137,4 +146,4 @@ def noise_figures(folder):
     amplitude = source_rms(current_density)
     return {"density_nv": at_1k * 1e9, "peak_nv": peak * 1e9, "peak_hz": peak_hz, "band_khz": high / 1e3,
             "rms_uv": rms * 1e6, "current_pa": amplitude * 1e12, "gain": ac_rows[0][1],
-            "_high": high, "_rms": rms, "_amplitude": amplitude}
+            "_high": high, "_rms": rms, "_amplitude": amplitude, "_transfer": ac_rows[0][2]}

@@ -1,0 +1,33 @@
+* Pattern of wur: the OOK word on the simulation carrier, with the block's own noise at br
+* The 10 us supply ramp starts the block with the noise current at br on (trrandom, as in the idle bench,
+* sized from the .noise run of the same corner). From 0.81 ms two idle bits follow, then the word
+* 0xB27C14DD at 10 kb/s and one idle bit. The post script writes the envelope, the step control,
+* the forced current at br and the stop time.
+* The carrier is a sine of fixed phase gated by the envelope, so each burst starts where the last one
+* would have been.
+.param amp=0 fc=1meg na=0 nt=2u
+vdd vdd 0 pwl(0 0 10u {vdd})
+venv env 0 pwl(0 0 1 0)
+brf rfs 0 v = {amp}*sin(6.283185307179586*{fc}*time)*v(env)
+rrf rfs rf 50
+* Step control while the carrier is on: the decodings use the breakpoints of vgrid and leave agrid
+* out, the margin run the even edges of the clock agrid
+vgrid grid 0 pwl(0 0 1 0)
+rgrid grid 0 1k
+agrid 0 clk clock
+.model clock square(cntl_array=[0 1] freq_array=[1e-9 4e6] out_low=0 out_high=1 duty_cycle=0.5 rise_time=62.5n fall_time=62.5n)
+rclk clk 0 1k
+iforce 0 br pwl(0 0 1 0)
+inoise 0 br dc 0 trrandom(2 {nt} 0 {na} 0)
+xdut rf out br vdd 0 wur
+
+.control
+set num_threads=1
+option method=gear maxord=1
+stop after 300000
+tran 0.1u 4.31m 0 2u
+let idd = -i(vdd)
+let difference = v(xdut.bd) - v(br)
+wrdata pattern.dat v(out) idd v(vdd) difference v(xdut.cd)
+.endc
+.end

@@ -1,0 +1,261 @@
+"""Tests of the pattern bench's decoder, ripple, margin ramp and generated sources."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from levelwake import LevelwakeError
+from levelwake.bench.noise import worst
+from levelwake.bench.pattern import (BIT_S, check_force, MARGIN_RAMP_S, WORD_START_S, average, carrier_spans, clock_lines,
+                                     decode, envelope_points, force_current, frame, frame_start, grid_points,
+                                     margin_ramp, read_pattern, ripple, stop_time, word_bits)
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORDED = ROOT / "tests" / "cases" / "wur_pattern_out.dat"
+SUPPLY = 1.2
+DELAY = 5e-6
+
+
+def ideal(bits, start, step=0.5e-6, delay=DELAY, change=None):
+    """A trace of (time, out, idd, vdd, difference, cd) that follows the bits after a delay."""
+    rows = []
+    stop = start + len(bits) * BIT_S
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        position = (time - start - delay) / BIT_S
+        level = bits[int(position)] if 0 <= position < len(bits) else 0
+        row = {"out": SUPPLY * level, "idd": 250e-9, "vdd": SUPPLY, "difference": 0.0, "cd": 1.1}
+        if change:
+            change(time, row)
+        rows.append((time, row["out"], row["idd"], row["vdd"], row["difference"], row["cd"]))
+    return rows
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) + "\n" for row in rows))
+    return path
+
+
+def recorded_rows():
+    return read_pattern(RECORDED)
+
+
+def test_word_by_hand():
+    # 0xB27C14DD is 1011 0010 0111 1100 0001 0100 1101 1101
+    assert "".join(map(str, word_bits())) == "10110010011111000001010011011101"
+    assert frame()[:2] == [0, 0] and frame()[-1] == 0 and len(frame()) == 35
+    assert sum(word_bits()) == 17
+
+
+def test_ideal_trace_decodes_clean():
+    found = decode(ideal(frame(), frame_start()), frame(), frame_start())
+    print(found, flush=True)
+    # 0 0 | 1011 0010 0111 1100 0001 0100 1101 1101 | 0 changes level 18 times
+    assert (found["errors"], found["wrong"], found["expected"], found["transitions"]) == (0, 0, 18, 18)
+
+
+def test_recorded_trace_decodes_clean():
+    found = decode(recorded_rows(), frame(), frame_start())
+    print(found, flush=True)
+    assert found["errors"] == 0
+
+
+def held(rows, step=0.5e-6):
+    """The thinned trace on an even grid, each point holding the last recorded row."""
+    found = []
+    index = 0
+    for tick in range(int(rows[-1][0] / step) + 1):
+        time = tick * step
+        while index + 1 < len(rows) and rows[index + 1][0] <= time:
+            index += 1
+        found.append((time,) + tuple(rows[index][1:]))
+    return found
+
+
+def planted(rows, low=(), glitch=None):
+    """The recorded trace with out held low over each (start, end) of low and a 4 us glitch high."""
+    changed = []
+    for row in held(rows):
+        time, out = row[0], row[1]
+        if any(start <= time < end for start, end in low):
+            out = 0.0
+        if glitch and glitch <= time <= glitch + 4e-6:
+            out = SUPPLY
+        changed.append((time, out) + tuple(row[2:]))
+    return changed
+
+
+def bit_span(index):
+    """(start, end) of a bit of the frame."""
+    begin = frame_start() + index * BIT_S
+    return begin, begin + BIT_S
+
+
+def test_planted_cases_by_hand(tmp_path):
+    rows = recorded_rows()
+    bits = frame()
+
+    # Frame bit 11 (the word's bit 9) is a 1 after a 0 and before a 1. Held low until 2 us into bit 12,
+    # it reads 0 and its rising edge moves into bit 12: one wrong sample, no extra transition
+    assert bits[10:13] == [0, 1, 1]
+    flip = (bit_span(11)[0], bit_span(12)[0] + 2e-6)
+    flipped = decode(read_pattern(write(tmp_path / "flip.dat", planted(rows, low=[flip]))), bits, frame_start())
+    print("flip", flipped, flush=True)
+    assert (flipped["wrong"], flipped["transitions"], flipped["errors"]) == (1, 18, 1)
+
+    # A glitch of 4 us in frame bit 17, a 0 in a run of zeros, away from its sample: two extra transitions
+    assert bits[16:19] == [0, 0, 0]
+    glitch = bit_span(17)[0] + 20e-6
+    glitched = decode(read_pattern(write(tmp_path / "glitch.dat", planted(rows, glitch=glitch))), bits,
+                      frame_start())
+    print("glitch", glitched, flush=True)
+    assert (glitched["wrong"], glitched["transitions"], glitched["errors"]) == (0, 20, 2)
+
+    # The rising edge of frame bit 2 (a 1 after the idle bits) moved 80 us late, past its sample at
+    # 75 us: one wrong sample and no extra transition
+    assert bits[1:3] == [0, 1]
+    shift = (bit_span(2)[0], bit_span(2)[0] + 80e-6)
+    shifted = decode(read_pattern(write(tmp_path / "shift.dat", planted(rows, low=[shift]))), bits, frame_start())
+    print("shift", shifted, flush=True)
+    assert (shifted["wrong"], shifted["transitions"], shifted["errors"]) == (1, 18, 1)
+
+    # All three at once add up
+    every = planted(rows, low=[flip, shift], glitch=glitch)
+    found = decode(read_pattern(write(tmp_path / "all.dat", every)), bits, frame_start())
+    print("all", found, flush=True)
+    assert found["errors"] == 1 + 2 + 1
+
+
+def test_edge_moved_just_either_side_of_the_sample():
+    bits = frame()
+    for late, wrong in ((70e-6 - DELAY, 0), (80e-6 - DELAY, 1)):
+        begin = bit_span(2)[0]
+        rows = ideal(bits, frame_start(),
+                     change=lambda time, row: row.update(out=0.0) if begin <= time < begin + DELAY + late else None)
+        assert decode(rows, bits, frame_start())["wrong"] == wrong
+
+
+def test_garbled_or_missing_waveform_fails(tmp_path):
+    with pytest.raises(LevelwakeError, match="missing"):
+        read_pattern(tmp_path / "none.dat")
+    lines = RECORDED.read_text().splitlines()
+    path = tmp_path / "garbled.dat"
+    path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
+    with pytest.raises(LevelwakeError, match="not numeric"):
+        read_pattern(path)
+    path.write_text("\n".join(lines[:40] + [" ".join(lines[40].split()[:-2])] + lines[41:]) + "\n")
+    with pytest.raises(LevelwakeError, match="fields"):
+        read_pattern(path)
+
+
+def test_trace_that_stops_early_fails():
+    rows = [row for row in recorded_rows() if row[0] < 3e-3]
+    with pytest.raises(LevelwakeError, match="does not hold"):
+        decode(rows, frame(), frame_start())
+
+
+def test_worst_of_three_in_both_orders():
+    assert worst({"none": 0, "plus": 3, "minus": 1}) == ("plus", 3)
+    assert worst({"minus": 3, "plus": 0, "none": 1}) == ("minus", 3)
+
+
+# Sources and figures
+
+def test_envelope_follows_the_ones():
+    bits = frame()
+    points = envelope_points(bits, frame_start())
+    rising = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1]
+    falling = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 1 and after == 0]
+    # 1011 0010 0111 1100 0001 0100 1101 1101 starts nine runs of ones
+    assert len(rising) == len(falling) == 9
+    assert rising[0] == pytest.approx(WORD_START_S)
+    assert falling[-1] == pytest.approx(WORD_START_S + 32 * BIT_S)
+    assert stop_time() == pytest.approx(frame_start() + 35 * BIT_S)
+
+
+def test_grid_follows_the_ones():
+    spans = carrier_spans(frame(), frame_start())
+    assert len(spans) == 9 and spans[0] == (pytest.approx(WORD_START_S), pytest.approx(WORD_START_S + BIT_S))
+    grid = grid_points(spans)
+    # 17 bits of 300 breakpoints, and one more at the end of each of the nine runs
+    assert len(grid) == 1 + 17 * 300 + 9
+    steps = [b[0] - a[0] for a, b in zip(grid[1:], grid[2:]) if b[0] - a[0] < 1e-6]
+    assert min(steps) == pytest.approx(1 / 3e6) and max(steps) == pytest.approx(1 / 3e6)
+    with pytest.raises(LevelwakeError, match="not in order"):
+        grid_points([(2e-3, 3e-3), (1e-3, 1.5e-3)])
+
+
+def test_clock_gives_sixteen_steps_a_carrier_period():
+    # Four edges a clock cycle, each 62.5 ns long at 1 MHz and 16 steps a period, so the clock runs at 4 MHz
+    model = clock_lines()[".model"]
+    assert "freq_array=[1e-9 4e+06]" in model
+    assert "rise_time=6.25e-08" in model and "fall_time=6.25e-08" in model
+    assert "rise_time=2.5e-08" in clock_lines(per_period=40)[".model"]
+
+
+def test_force_current_sign_and_size():
+    # 2 mV above a nominal of 0.1 mV through 1 Mohm needs 1.9 nA drawn out of br
+    assert force_current(2.0, 0.1, 1e6) == pytest.approx(-1.9e-9)
+    assert force_current(-2.0, 0.1, 1e6) == pytest.approx(2.1e-9)
+    with pytest.raises(LevelwakeError):
+        force_current(2.0, 0.0, 0.0)
+
+
+def test_force_just_either_side_of_its_tolerance():
+    assert check_force("minus", -1.901, -2.0) == -1.901
+    with pytest.raises(LevelwakeError, match="forced"):
+        check_force("minus", -1.899, -2.0)
+    with pytest.raises(LevelwakeError, match="forced"):
+        check_force("plus", 2.101, 2.0)
+    with pytest.raises(LevelwakeError, match="forced"):
+        check_force("plus", float("nan"), 2.0)
+
+
+def test_average_by_hand():
+    rows = [(0.0, 0, 0, 0, 0.0, 0), (1.0, 0, 1, 0, 2.0, 0), (3.0, 0, 1, 0, 2.0, 0)]
+    # a ramp from 0 to 2 over the first second, then flat: (1 + 4) / 3
+    assert average(rows, 4, 0.0, 3.0) == pytest.approx(5 / 3)
+    with pytest.raises(LevelwakeError, match="does not hold"):
+        average(rows, 4, 0.0, 4.0)
+
+
+def test_ripple_by_hand():
+    bits = frame()
+    # 10 mV peak to peak of carrier on cd during the ones, on a node that slews at 1 mV/us
+    def carrier(time, row):
+        position = (time - frame_start()) / BIT_S
+        on = 0 <= position < len(bits) and bits[int(position)]
+        row["cd"] = 1.0 + 1e3 * time * 1e-3 + (0.005 * math.sin(2 * math.pi * 1e6 * time) if on else 0.0)
+    rows = ideal(bits, frame_start(), step=25e-9, change=carrier)
+    rows = [row for row in rows if row[0] > 0.9e-3]
+    found = ripple(rows, bits, frame_start())
+    print(f"ripple {found * 1e3:.3f} mV", flush=True)
+    assert found == pytest.approx(0.010, rel=0.02)
+
+
+def margin_rows(rise_mv, high_from_start=False):
+    """A margin run whose difference ramps from -8 mV to 0 and whose out rises where it reaches rise_mv."""
+    start, stop = MARGIN_RAMP_S
+    rows = []
+    for index in range(4001):
+        time = stop * index / 4000
+        difference = -8.0 if time < start else -8.0 + 8.0 * (time - start) / (stop - start)
+        high = high_from_start or (time >= start and difference >= rise_mv)
+        rows.append((time, SUPPLY * high, 250e-9, SUPPLY, difference * 1e-3, 1.0))
+    return rows
+
+
+def test_margin_by_hand():
+    found = margin_ramp(margin_rows(-5.0))
+    print(found, flush=True)
+    # out rises 5 mV against the signal; the average over the period before lags the ramp by half a period
+    assert found["margin_mv"] == pytest.approx(5.0 - 2.0, abs=0.03)
+    assert margin_ramp(margin_rows(-2.05))["margin_mv"] > 0 > margin_ramp(margin_rows(-1.95))["margin_mv"]
+
+
+def test_margin_ramp_that_cannot_measure_fails():
+    with pytest.raises(LevelwakeError, match="high at the start"):
+        margin_ramp(margin_rows(-5.0, high_from_start=True))
+    with pytest.raises(LevelwakeError, match="never rises"):
+        margin_ramp(margin_rows(+1.0))

@@ -1,3 +1,28 @@
 # benches
 
-Every testbench of wur is a plain ngspice deck in this folder, with a title line, and prints its figures as `name = value`. A post script that a bench needs is kept next to it. signoff runs the benches on the extracted netlist and judges their figures against `signoff/wur.limits.toml`. No bench is written yet.
+Every testbench is a plain ngspice deck in this folder, with a title line, and prints its figures as `name = value`. A post script or a command that a bench needs is kept next to its deck. signoff runs the benches of `signoff/wur.toml` on the block's netlist at each corner (the schematic until the layout exists) and judges their figures against `signoff/wur.limits.toml`. The primitive benches of `signoff/prim.toml` run the same way on the demo cells.
+
+| Bench | Deck | Run by | Figures |
+|---|---|---|---|
+| offset | `wur_offset.sp` | post `wur_offset.py` | rising_mv, falling_mv, offset_mv |
+| startup | `wur_startup.sp` | post `wur_startup.py` | settle_us, dc_inject_ua |
+| noise | `wur_noise.sp`, `wur_noise_tran.sp` | command `wur_noise.py` | rms_uv, ratio |
+| idle | `wur_idle.sp` | command `wur_idle.py` | idd_ua, toggles, margin_mv |
+| carrier | `wur_carrier.sp` | post `wur_carrier.py` | shift_rf_mv, shift_sim_mv, ratio |
+| pattern | `wur_pattern.sp` | command `wur_pattern.py` | errors, idd_ua, ripple_mv, margin_mv |
+| sensitivity | `wur_pattern.sp` | command `wur_sensitivity.py` | errors |
+| mirror, res, cap, pair | `mirror_ratio.sp`, `res_ratio.sp`, `cap_ratio.sp`, `pair_offset.sp` | deck | ratios of the demo cells |
+
+Every transient bench of wur starts with the same 10 us supply ramp from 0 V, so no operating point of the self-biased reference is assumed. The noise, idle, pattern and sensitivity benches first run `wur_noise.sp` at their own corner and size the noise current at br from it.
+
+## Pattern and sensitivity
+
+The word 0xB27C14DD is sent MSB first at 10 kb/s after two idle bits, and one idle bit follows it. The rf port is driven from 50 ohm on a 1 MHz simulation carrier, 0.5 dB below the stated available power (`levelwake/bench/rf.py`). The carrier bench shows at every corner that this derating leaves the simulation carrier's signal below the 2.4 GHz one. A bit of out is sampled at three quarters of its bit time, and errors counts every wrong sample and every transition of out beyond the 18 of the frame itself, so chatter counts.
+
+The pattern bench decodes the word three times: with no forced difference, and with v(bd) - v(br) forced to +2 mV and -2 mV over the idle bits. The force is a DC current into br, solved from the transfer of the noise run's .ac at 10 Hz and the first decoding's own idle difference, and each decoding prints the difference it probed. errors, idd_ua and ripple_mv are the worst of the three. ripple_mv is the largest peak-to-peak of v(cd) over one carrier period with the carrier on, less its straight-line trend.
+
+A fourth run, with no noise, finds the signal margin. Under a steady carrier the forced difference steps to -8 mV and is then ramped back to 0 mV in 0.4 ms, and margin_mv is the difference (averaged over the carrier period before the crossing) at which out rises, taken against the signal, less 2 mV. Out rises late on a ramp, so the figure errs low.
+
+While the carrier is on, the step is set by breakpoints. In the decodings a dummy source places one every third of a carrier period, which gives about 16 points a period at uneven steps, and elsewhere the step may grow to 2 us. The detector's signal is a current rectified by the junction, and ngspice's sum of it over uneven steps is biased: on the margin ramp at slow_hot, v(bd) jumped by up to 0.5 mV and the margin read 0.47 mV low. The margin run therefore steps evenly, 16 times a period, on the edges of an XSPICE square-wave clock gated by the envelope, and came within 0.03 mV of a run on a fixed 25 ns step. The clock's edges make ngspice reject about one step in eight, and a decoding on them took 70,000 to 95,000 points and 265 s to 540 s, so the decodings keep the cheaper grid until the once-off convergence run has compared the two. An XSPICE element anywhere in the deck, even the stopped clock, nearly doubled a decoding's points, so the decodings leave the clock out. See `study/README.md`.
+
+The sensitivity bench sends the same word at -29 dBm. It decodes with +2 mV and -2 mV only when the word comes through with no forced difference, so its errors figure is otherwise that of the first decoding alone.
