@@ -99,7 +99,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - The pattern is never decoded with an offset in place, and the static margins leave nothing for time or noise.
      - The pattern bench also runs at every corner with +2 mV and -2 mV injected at det and ref and with noise on. ``pattern.errors`` is the worst count.
      - Spec row ``pattern_errors``, open as ``wur:spec:pattern_errors``
-     - Exists on the schematic. ``benches/wur_pattern.py`` decodes the word with no forced difference and with v(bd) - v(br) forced to +2 mV and -2 mV at br (finding 15), with the noise current of the idle bench on, and ``pattern.errors`` is the worst of the three. ``tests/test_pattern.py`` decodes a recorded out trace and that trace with a flipped bit, a glitch and a late edge planted in it, each counted by hand. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue every decoding gave 0 errors except the -2 mV decoding at fast_hot, where out fell and rose again within 1 us of the rising edge of the word's last bit (2 errors, ``wur:spec:pattern_errors``, see finding 14).
+     - Exists on the schematic. ``benches/wur_pattern.py`` decodes the word with no forced difference and with v(bd) - v(br) forced to +2 mV and -2 mV at br (finding 15), with the noise current of the idle bench on, and ``pattern.errors`` is the worst of the three. ``tests/test_pattern.py`` decodes a recorded out trace and that trace with a flipped bit, a glitch and a late edge planted in it, each counted by hand. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue every decoding gave 0 errors except the -2 mV decoding at fast_hot, where out fell and rose again within 1 us of the rising edge of the word's last bit (2 errors, ``wur:spec:pattern_errors/schematic``, see finding 14).
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Larger collector filter capacitors, a second pole ahead of cd or hysteresis in the gain stage would answer it; none is drawn yet. It stands open as ``levelwake:plan:carrier_ripple`` and ``wur:spec:pattern_errors``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Larger collector filter capacitors, a second pole ahead of cd or hysteresis in the gain stage would answer it; none is drawn yet. It stands open as ``levelwake:plan:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
