@@ -12,6 +12,18 @@ def items(report):
     return {item for item, _ in report.misses}
 
 
+def spice_lines(text):
+    """The lines of a SPICE text without comments, with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def spice_devices(spice):
     return [line.split() for line in spice.splitlines() if line[:1].upper() == "X"]
 

@@ -17,6 +17,7 @@ from levelwake.bench.idle import DEAD_SUPPLY_A
 from levelwake.bench.rf import (CARRIER_HZ, DERATING_DB, PATTERN_DBM, RF_HZ, SENSITIVITY_DBM, derated,
                                 open_circuit_peak, shift_mv, thermal_voltage)
 from levelwake.kit import kit_root
+from support import spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "wur.spice"
@@ -334,13 +335,7 @@ def test_channel_resistance_by_hand(one_device, study):
 
 def subcircuits(text):
     """Ports and device lines of every .subckt, with continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = spice_lines(text)
     found, name = {}, None
     for line in lines:
         words = line.lower().split()

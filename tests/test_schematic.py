@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from levelwake.blocks.wur import netlist_schematic
+from support import spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "wur_reference.spice"
@@ -15,13 +16,7 @@ IDEAL = tuple("rclviefghb")
 
 def block(text):
     """The header and the element lines of .subckt wur, with continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = spice_lines(text)
 
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt wur ")]
     if len(starts) != 1:
