@@ -24,12 +24,12 @@ First review
      - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
      - serious
      - The once-off 2.4 GHz reference run at reltol = 1e-5 and 1e-6, which must differ by less than 0.1 mV.
-     - Not built yet. The detector schematic must come first.
+     - Run once, outside CI, at the typical corner (``benches/study/wur_rf_reference.sp`` with ``benches/study/wur_rf_reference.py``, results in ``benches/study/README.md``). The figure is VT ln of the driven over the replica collector current, averaged over whole 2.4 GHz periods. At 7.0 us to 7.5 us it is 7.7315 mV at reltol = 1e-5 and 7.7277 mV at 1e-6, so the tighter tolerance moves it by 0.004 mV (limit 0.1 mV, met). It lies 0.83 mV under the carrier bench's 8.557 mV, where 0.2 mV is allowed, and it was still rising by 0.03 mV/us, so it is not settled (``levelwake:miss:rf_reference``). The run used the netlist of the third gain-stage variant of finding 14 (m7 at 1.2 um, 100 fF on g), whose pair, input network, mirror and clamp are those of the block.
    * - 3
      - The carrier bench cannot measure its figure from the slope of det. After the carrier changes, det falls fast enough that Isink + Cf dv/dt turns negative, and the slope that matters is smaller than the tolerance and the ripple.
      - serious
      - Spec row ``carrier_equivalence``, taken from ``.ac`` of the extracted input network at both carriers, and the once-off settled 2.4 GHz transient at the typical corner.
-     - Exists on the schematic. ``benches/wur_carrier.sp`` runs ``.op`` and one ``.ac`` point at 2.4 GHz and one at the 1 MHz simulation carrier, and its post script ``benches/wur_carrier.py`` turns the junction amplitudes into VT ln I0(A/VT) at -25 dBm and at the pattern bench's amplitude, 0.5 dB lower. ``tests/test_carrier.py`` checks the source amplitude (35.57 mV at -25 dBm) and the shift against A^2/(4 VT) and a five-term series of I0 by hand. In ``signoff sim signoff/wur.toml carrier --schematic`` at the carrier issue ``carrier.ratio`` was 1.049 (slow_cold) to 1.126 (fast_hot). The once-off settled 2.4 GHz transient has not been run (``levelwake:once:rf_reference``).
+     - Exists on the schematic. ``benches/wur_carrier.sp`` runs ``.op`` and one ``.ac`` point at 2.4 GHz and one at the 1 MHz simulation carrier, and its post script ``benches/wur_carrier.py`` turns the junction amplitudes into VT ln I0(A/VT) at -25 dBm and at the pattern bench's amplitude, 0.5 dB lower. ``tests/test_carrier.py`` checks the source amplitude (35.57 mV at -25 dBm) and the shift against A^2/(4 VT) and a five-term series of I0 by hand. In ``signoff sim signoff/wur.toml carrier --schematic`` at the carrier issue ``carrier.ratio`` was 1.049 (slow_cold) to 1.126 (fast_hot). The once-off 2.4 GHz transient gives 0.83 mV less than the bench's prediction at -25 dBm (see finding 2).
    * - 4
      - The simulation carrier of about 1 MHz leaves ripple on det as large as the threshold.
      - serious
@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Larger collector filter capacitors, a second pole ahead of cd or hysteresis in the gain stage would answer it; none is drawn yet. It stands open as ``levelwake:plan:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Five changes to the gain stage were tried after the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The block is therefore back to the design of the carrier issue, and the finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``. A fix must not add a fast internal node to the gain stage, because every regenerative edge tried so far made ngspice fail on the pair.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
