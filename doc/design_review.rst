@@ -34,7 +34,7 @@ First review
      - The simulation carrier of about 1 MHz leaves ripple on det as large as the threshold.
      - serious
      - The figure ``pattern.ripple_mv``, and the once-off run of the pattern bench at half the time step and a tenfold tighter tolerance, which must give the same errors and margin.
-     - ``pattern.ripple_mv`` exists on the schematic: the largest peak-to-peak of v(cd) over one carrier period with the carrier on, less its trend, worst of the three decodings (hand test in ``tests/test_pattern.py``). It was 33 mV (slow_cold) to 126 mV (fast_hot) in ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue, and at fast_hot out chattered once in the -2 mV decoding (see finding 14). The once-off run at half the step and a tenfold tighter tolerance has not been run (``levelwake:once:pattern_convergence``). The decodings step on breakpoints a third of a carrier period apart, on which v(bd) jumped by up to 0.5 mV in the step study (``benches/study/README.md``), and the margin run steps evenly, 16 times a period, on an XSPICE clock. A decoding took 28,500 to 37,600 points, 116 s to 231 s with eight runs on eight cores, against the plan's 2 minutes (``levelwake:budget:pattern_minutes``).
+     - ``pattern.ripple_mv`` exists on the schematic: the largest peak-to-peak of v(cd) over one carrier period with the carrier on, less its trend, worst of the three decodings (hand test in ``tests/test_pattern.py``). It was 33 mV (slow_cold) to 126 mV (fast_hot) in ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue, and at fast_hot out chattered once in the -2 mV decoding (see finding 14). The decodings step on breakpoints a third of a carrier period apart, on which v(bd) jumped by up to 0.5 mV in the step study (``benches/study/README.md``), and the margin run steps evenly, 16 times a period, on an XSPICE clock. The once-off run at half the step and a tenfold tighter tolerance (``benches/study/wur_pattern_convergence.py``) did not converge. The -2 mV decoding gave 12 errors at fast_cold and 18 at fast_hot against 0 and 2 in sign-off, all at rising edges, and margin_mv moved by -0.23 mV to +0.32 mV against 0.1 mV allowed, the least being 0.902 mV at slow_hot. So ``pattern_errors`` reads low at the fast corners and the ripple chatters more than the sign-off run shows (``levelwake:miss:pattern_convergence``, ``levelwake:miss:pattern_step``). A decoding took 28,500 to 37,600 points, 116 s to 231 s with eight runs on eight cores, against the plan's 2 minutes (``levelwake:miss:pattern_minutes``).
    * - 5
      - The start-up row passes a block whose reference never starts, because a dead block is static and reads as settled.
      - serious
@@ -99,7 +99,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
      - The pattern is never decoded with an offset in place, and the static margins leave nothing for time or noise.
      - The pattern bench also runs at every corner with +2 mV and -2 mV injected at det and ref and with noise on. ``pattern.errors`` is the worst count.
      - Spec row ``pattern_errors``, open as ``wur:spec:pattern_errors``
-     - Exists on the schematic. ``benches/wur_pattern.py`` decodes the word with no forced difference and with v(bd) - v(br) forced to +2 mV and -2 mV at br (finding 15), with the noise current of the idle bench on, and ``pattern.errors`` is the worst of the three. ``tests/test_pattern.py`` decodes a recorded out trace and that trace with a flipped bit, a glitch and a late edge planted in it, each counted by hand. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue every decoding gave 0 errors except the -2 mV decoding at fast_hot, where out fell and rose again within 1 us of the rising edge of the word's last bit (2 errors, ``wur:spec:pattern_errors/schematic``, see finding 14).
+     - Exists on the schematic. ``benches/wur_pattern.py`` decodes the word with no forced difference and with v(bd) - v(br) forced to +2 mV and -2 mV at br (finding 15), with the noise current of the idle bench on, and ``pattern.errors`` is the worst of the three. ``tests/test_pattern.py`` decodes a recorded out trace and that trace with a flipped bit, a glitch and a late edge planted in it, each counted by hand. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue every decoding gave 0 errors except the -2 mV decoding at fast_hot, where out fell and rose again within 1 us of the rising edge of the word's last bit (2 errors, ``wur:spec:pattern_errors/schematic``, see finding 14). At half the step and reltol = 1e-4 the -2 mV decoding gave 18 errors at fast_hot and 12 at fast_cold (see finding 4).
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors. Five changes to the gain stage were tried after the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The block is therefore back to the design of the carrier issue, and the finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``. A fix must not add a fast internal node to the gain stage, because every regenerative edge tried so far made ngspice fail on the pair.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The block therefore keeps the gain stage that the carrier issue's sign-off runs measured, and the finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``. A fix must not add a fast internal node to the gain stage, because every regenerative edge tried so far made ngspice fail on the pair.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
