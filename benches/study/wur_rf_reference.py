@@ -170,6 +170,33 @@ def analyse(folder, window_us):
     return {"prediction": prediction, "figure": figure[-1], "window": (edges[-2] * 1e6, edges[-1] * 1e6)}
 
 
+def compare(results, tolerance_limit_mv=0.1, prediction_limit_mv=0.2):
+    """Lines that compare the tolerances with each other and each run with the prediction, and whether
+    every run gave a figure and every limit holds."""
+    lines, met = [], bool(results)
+    for tolerance, result in results.items():
+        if not result:
+            lines.append(f"reltol {tolerance}: no figure, the run is too short or missing")
+            met = False
+    if all(results.get(tolerance) for tolerance in ("1e-5", "1e-6")):
+        change = results["1e-5"]["figure"] - results["1e-6"]["figure"]
+        within = abs(change) <= tolerance_limit_mv
+        lines.append(f"tolerance: last window at 1e-5 less 1e-6, {change:+.5f} mV, "
+                     f"{'within' if within else 'outside'} {tolerance_limit_mv:g} mV")
+        met &= within
+    else:
+        met = False
+    for tolerance, result in results.items():
+        if result:
+            miss = result["figure"] - result["prediction"]
+            within = abs(miss) <= prediction_limit_mv
+            lines.append(f"prediction: reltol {tolerance}, {result['window'][0]:.1f} us to {result['window'][1]:.1f} us "
+                         f"less shift_rf_mv, {miss:+.5f} mV, {'within' if within else 'outside'} "
+                         f"{prediction_limit_mv:g} mV")
+            met &= within
+    return lines, met
+
+
 def main():
     parser = argparse.ArgumentParser(description="2.4 GHz reference run of wur at the typical corner")
     parser.add_argument("--tolerance", action="append", choices=sorted(RUNS), help="reltol of a run (both by default)")
@@ -201,20 +228,10 @@ def main():
                 return 1
 
     # Read every run and compare
-    results = {}
-    for tolerance, folder in folders.items():
-        results[tolerance] = analyse(folder, arguments.window)
-    if all(results.get(tolerance) for tolerance in ("1e-5", "1e-6")):
-        coarse, fine = results["1e-5"], results["1e-6"]
-        change = coarse["figure"] - fine["figure"]
-        print(f"tolerance: last window at 1e-5 less 1e-6, {change:+.5f} mV, "
-              f"{'within' if abs(change) < 0.1 else 'outside'} 0.1 mV")
-    for tolerance, result in results.items():
-        if result:
-            miss = result["figure"] - result["prediction"]
-            print(f"prediction: reltol {tolerance}, {result['window'][0]:.1f} us to {result['window'][1]:.1f} us "
-                  f"less shift_rf_mv, {miss:+.5f} mV, {'within' if abs(miss) < 0.2 else 'outside'} 0.2 mV")
-    return 0
+    results = {tolerance: analyse(folder, arguments.window) for tolerance, folder in folders.items()}
+    lines, met = compare(results)
+    print("\n".join(lines))
+    return 0 if met else 1
 
 
 if __name__ == "__main__":
