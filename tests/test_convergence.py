@@ -75,3 +75,19 @@ def test_signoff_figures_refuse_a_missing_log(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "SIGNOFF_RUN", tmp_path)
     with pytest.raises(LevelwakeError, match="missing"):
         study.signoff_figures("typical")
+
+
+def test_tightened_keeps_the_decks_own_options():
+    lines = study.tightened({"vgrid": "vgrid grid 0 dc 0"}, 4.31e-3)
+    deck = [line for line in Path(study.pattern.DECK).read_text().splitlines() if line.startswith("option ")]
+    assert lines["option"] == deck[0] + " reltol=0.0001"
+    assert lines["tran"] == "tran 0.1u 0.00431 0 1u"
+    assert lines["vgrid"] == "vgrid grid 0 dc 0"
+
+
+def test_tightened_refuses_a_deck_without_one_option_line(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.control\ntran 0.1u 1m\n.endc\n")
+    monkeypatch.setattr(study.pattern, "DECK", str(deck))
+    with pytest.raises(LevelwakeError, match="0 option lines"):
+        study.tightened({}, 1e-3)

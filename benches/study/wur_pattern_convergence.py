@@ -27,9 +27,11 @@ FIGURES = ("errors_none", "errors_plus", "errors_minus", "margin_mv")
 
 
 def tightened(lines, stop):
-    # The deck's own options line gains the tighter tolerance
-    return dict(lines, option=f"option method=gear maxord=1 reltol={RELTOL:g}",
-                tran=f"tran 0.1u {stop:.6g} 0 {TIME_STEP_LIMIT}")
+    """The deck's own option line with the tighter tolerance added, and the lower step limit."""
+    options = [line for line in Path(pattern.DECK).read_text().splitlines() if line.split()[:1] == ["option"]]
+    if len(options) != 1:
+        raise LevelwakeError(f"{pattern.DECK} has {len(options)} option lines, not one")
+    return dict(lines, option=f"{options[0]} reltol={RELTOL:g}", tran=f"tran 0.1u {stop:.6g} 0 {TIME_STEP_LIMIT}")
 
 
 def decoding(folder, name, parameters, bits, force):

@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from levelwake.bench.rf import PATTERN_DBM, RF_HZ, open_circuit_peak, shift_mv, thermal_voltage  # noqa: E402
+from levelwake.kit import KIT, kit_root  # noqa: E402
 
 DECK = ROOT / "benches" / "study" / "wur_rf_reference.sp"
 NETLIST = ROOT / "build" / "wur.spice"
 FOLDER = ROOT / "build" / "study" / "wur_rf_reference"
-SPICEINIT = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 TEMP_C = 27.0
 PAIR = "Xpair cxd bd e cxr br e vss wur_pair"
 PROBED = ("Xpair cxdm bdm e cxrm brm e vss wur_pair", "vmd cxd cxdm 0", "vmr cxr cxrm 0",
@@ -46,7 +46,7 @@ def probed_netlist(text):
 
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     text = NETLIST.read_text()
     (folder / "wur_probed.spice").write_text(probed_netlist(text))
     digest = hashlib.sha256(text.encode()).hexdigest()[:12]
@@ -60,7 +60,7 @@ def prepare(folder):
 
 
 def start(folder, tolerance, core, points, span, step):
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT="/opt/pdk")
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent))
     command = ["taskset", "-c", str(core), "ngspice", "-b", "-D", f"tolerance={tolerance}",
                "-D", f"points={points}", "-D", f"span={span}", "-D", f"step={step}", str(DECK)]
     (folder / "command.txt").write_text(" ".join(command) + "\n")
