@@ -163,9 +163,9 @@ N 1120 -940 1240 -940 {}
 N 1240 -940 1240 -1120 {}
 N 1240 -1120 1280 -1120 {}
 C {lab_pin.sym} 1320 -1120 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -560 0 0 {name=m7a w=0.15u l=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -560 0 0 {name=m7a w=0.15u l=1.2u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -460 0 0 {name=m7b w=0.15u l=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -460 0 0 {name=m7b w=0.15u l=1.2u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 N 1320 -1090 1320 -700 {}
 N 1320 -700 1320 -590 {}
@@ -309,3 +309,9 @@ C {lab_pin.sym} 280 680 0 0 {name=l90 sig_type=std_logic lab=su}
 C {lab_pin.sym} 320 650 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 680 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 710 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=cg w=2u l=2u model=cap_cmim spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+N 1700 -330 1700 -360 {}
+N 1700 -270 1700 -240 {}
+C {lab_pin.sym} 1700 -360 0 0 {name=l94 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1700 -240 0 0 {name=l95 sig_type=std_logic lab=vss}
