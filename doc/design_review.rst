@@ -64,7 +64,7 @@ First review
      - The CI time assumed that the benches run in parallel.
      - minor
      - A two-core timing (``taskset -c 0,1``) of a whole run in each issue that adds a bench.
-     - A two-core timing changes with every bench, so it is given in the closing note of each change that adds one, not here. It was not measured for the offset bench. The change that adds the start-up bench measured a whole CI run on two cores.
+     - A two-core timing changes with every bench, so it is given in the closing note of each change that adds one, not here. It was not measured for the offset bench. The change that adds the start-up bench measured a whole CI run on two cores. A clean-clone run at 581328c took 63 min 30 s on two cores. At the stop issue a clean-clone run of 32568af with an empty HOME took 33 min 19 s with ``taskset -c 0,1``, of which the wur sign-off's spec check took 1,699 s, against 45 minutes for a plan whose pattern bench is over its 2 minutes. The other six cores ran a second clean-clone run for its first 14 minutes and the pattern convergence study for the rest, so the figure is not from an idle machine.
    * - 11
      - The next-release blocks stand in ``signoff/pending`` and keep this release from being cut until they are built.
      - minor
@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, which mended the stop of finding 17. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 held-out offset runs at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, which mended the stop of finding 17. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 held-out offset runs at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4, repeated on the mended stage (``benches/study/wur_pattern_convergence.py``, 22 min on six cores), gave 0, 0 and 22 errors at fast_hot (none, +2 mV, -2 mV) and 0 elsewhere, and moved ``margin_mv`` to 1.890 mV (typical), 2.601 mV (slow_cold), 0.886 mV (slow_hot), 1.462 mV (fast_hot) and 2.805 mV (fast_cold), so it still does not converge. The finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
@@ -174,7 +174,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 19
      - Out chatters on the carrier ripple, also with the held-out word 0xAAECF795.
      - ``pattern_errors`` with its three decodings.
-     - Open (see finding 14). The held-out word was not run again at the stop issue.
+     - Open (see finding 14). On the mended stage of finding 17 the held-out word gave 2 errors (no force) and 38 (-2 mV) at fast_hot and 0 in every other decoding and corner, in a scratch copy of the project with only the word changed (``signoff sim signoff/wur.toml pattern --schematic``). The sign-off word gave 4 and 28 there.
    * - 20
      - The simulation carrier is judged by formula only.
      - ``benches/study/wur_rf_reference.py``; settled transients at 2.4 GHz and on the simulation carrier.
