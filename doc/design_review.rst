@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, which mended the stop of finding 17. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 held-out offset runs at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4, repeated on the mended stage (``benches/study/wur_pattern_convergence.py``, 22 min on six cores), gave 0, 0 and 22 errors at fast_hot (none, +2 mV, -2 mV) and 0 elsewhere, and moved ``margin_mv`` to 1.890 mV (typical), 2.601 mV (slow_cold), 0.886 mV (slow_hot), 1.462 mV (fast_hot) and 2.805 mV (fast_cold), so it still does not converge. The finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, for the stop of finding 17, which it mends on the seed it was chosen on but not on every sample. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 offset runs of seed 231223 at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4, repeated on the mended stage (``benches/study/wur_pattern_convergence.py``, 22 min on six cores), gave 0, 0 and 22 errors at fast_hot (none, +2 mV, -2 mV) and 0 elsewhere, and moved ``margin_mv`` to 1.890 mV (typical), 2.601 mV (slow_cold), 0.886 mV (slow_hot), 1.462 mV (fast_hot) and 2.805 mV (fast_cold), so it still does not converge. The finding stands open as ``levelwake:miss:carrier_ripple`` and ``wur:spec:pattern_errors/schematic``.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
@@ -166,11 +166,11 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 17
      - The pair stops ngspice in 5 of 240 held-out offset runs.
      - ``signoff sim signoff/wur.toml offset --samples 120 --seed 231223 --corner typical --at temp=0,60 --schematic``, run outside CI; ``benches/study/wur_pair_stop.py`` with ``tests/test_pair_stop.py`` in CI.
-     - Mended in the netlist at the stop issue. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 held-out decks at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the held-out command finished 240 of 240 runs at the 20 us step. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst |mean| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend.
+     - Not mended in full. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 decks of seed 231223 at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the command above finished 240 of 240 runs at the 20 us step. The mend was chosen on the decks of that seed, so that run does not test it blind. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst |mean| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend. The same command with seed 20261223, not used before, stopped 2 of 240 runs on the mended block, on xa1 as before: sample 612230007 at 0 °C at 11.248 ms and sample 612230009 at 60 °C at 14.783 ms (``levelwake:miss:pair_stop_seed``). Both stop again when run alone, and both reach 63 ms with a 3 um or 4.5 um MIM on g in single scratch runs. A larger capacitor was not taken, because 3 um raised the pattern errors at three corners (finding 14). The other 119 samples at each temperature gave a mean of -0.020 mV and -0.042 mV and a sigma of 0.419 mV and 0.516 mV.
    * - 18
      - CI's 40 fixed samples read the offset's sigma about 25 % low.
      - ``make mc N=500`` against the prediction.
-     - Open (``levelwake:mc:prediction``). The held-out run of finding 17 gives 0.421 mV and 0.505 mV at 0 °C and 60 °C against the prediction's 0.407 mV and 0.483 mV.
+     - Open (``levelwake:mc:prediction``). The run of seed 231223 in finding 17 gives 0.421 mV and 0.505 mV at 0 °C and 60 °C against the prediction's 0.407 mV and 0.483 mV.
    * - 19
      - Out chatters on the carrier ripple, also with the held-out word 0xAAECF795.
      - ``pattern_errors`` with its three decodings.

@@ -53,7 +53,7 @@ def cells_text(text, edits):
 
 
 def spiceinit(kit):
-    """signoff's start-up lines for the kit: one thread and every OSDI model of the kit."""
+    """The lines of signoff's start-up file for the kit, without its source path, which the deck does not use."""
     models = sorted((kit / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not models:
         raise LevelwakeError(f"{kit} has no OSDI models")

@@ -94,7 +94,7 @@ xm6 g cd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xm7a g n m7 vss sg13_lv_nmos w=0.15u l=1.2u ng=1
 xm7b m7 n vss vss sg13_lv_nmos w=0.15u l=1.2u ng=1
 * a small MIM on g, so that g slews over several time steps when cd crosses; with no capacitor
-* on g the offset and start-up runs stopped on a step too small (benches/study/wur_pair_stop.py)
+* on g some mismatch samples of the offset bench stopped on a step too small (benches/study/wur_pair_stop.py)
 xcg g vss cap_cmim w=2u l=2u
 * two inverters to out
 xmi1p gb g vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
