@@ -266,22 +266,22 @@ The block netlist is simulated at slow_hot and slow_cold from a supply ramp of 0
    * - slow_cold
      - -2.000
      - 0.174
-     - 7.6
+     - 20.1
      - 37.5
-     - 38.6
+     - 26.2
      - 14.4
    * - slow_hot
      - -2.000
      - 0.212
-     - 8.2
+     - 17.4
      - 37.5
-     - 49.9
+     - 50.6
      - 17.8
 
-- At slow_cold the decision delay of 7.6 us sits well inside the 75 us at which a bit is sampled.
-- AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 38.6 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.4 pF (cap_cmim about 66 um square) at the present cascodes and tail.
-- At slow_hot the decision delay of 8.2 us sits well inside the 75 us at which a bit is sampled.
-- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 49.9 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.7 pF (cap_cmim about 67 um square) at the present cascodes and tail.
+- At slow_cold the decision delay of 20.1 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 26.2 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 4.4 pF (cap_cmim about 54 um square) at the present cascodes and tail.
+- At slow_hot the decision delay of 17.4 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 50.6 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.8 pF (cap_cmim about 67 um square) at the present cascodes and tail.
 
 Area
 ----
@@ -307,8 +307,8 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 73.8 x 59.1 um outline
      - 4,359
    * - bias and comparator MOS
-     - 505 um2 of gate x 4
-     - 2,022
+     - 537 um2 of gate x 4
+     - 2,150
    * - cascode-bias rhigh
      - 150 um2 drawn x 4
      - 600
@@ -317,10 +317,10 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 53
    * - routing allowance
      - 25% of the devices
-     - 5,278
+     - 5,310
    * - device level, total
      - 
-     - 26,388
+     - 26,548
    * - Cf, emitter filter
      - 8 pF at 1.5 fF/um2
      - 5,333
@@ -338,12 +338,12 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 13,867
    * - block, MIM over the devices
      - 
-     - 26,388
+     - 26,548
    * - block, MIM beside the devices
      - 
-     - 40,255
+     - 40,415
 
-With the MIM capacitors over the devices the block needs 26,388 um2 and DOES NOT FIT in 22,500 um2. Beside the devices it would need 40,255 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
+With the MIM capacitors over the devices the block needs 26,548 um2 and DOES NOT FIT in 22,500 um2. Beside the devices it would need 40,415 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
 
 Extrapolation
 -------------

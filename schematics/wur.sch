@@ -186,7 +186,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -600 0 0 {name=mi1n w=0.15u l=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 N 1480 -830 1480 -1240 {}
-N 1480 -570 1480 0 {}
+C {lab_pin.sym} 1480 -570 0 1 {name=l96 sig_type=std_logic lab=sf}
 N 1480 -770 1480 -700 {}
 N 1480 -700 1480 -630 {}
 N 1440 -800 1420 -800 {}
@@ -315,3 +315,27 @@ N 1700 -330 1700 -360 {}
 N 1700 -270 1700 -240 {}
 C {lab_pin.sym} 1700 -360 0 0 {name=l94 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1700 -240 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -300 0 0 {name=mgf1 w=2u l=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 1880 -330 0 1 {name=l97 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1840 -300 0 0 {name=l98 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1880 -300 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 -270 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -300 0 0 {name=mgf2 w=2u l=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {lab_pin.sym} 2040 -330 0 1 {name=l101 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 2000 -300 0 0 {name=l102 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2040 -300 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 -270 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2180 -300 0 0 {name=cgb w=20u l=20u model=cap_cmim spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+N 2180 -330 2180 -360 {}
+N 2180 -270 2180 -240 {}
+C {lab_pin.sym} 2180 -360 0 0 {name=l105 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2180 -240 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2320 -300 0 0 {name=cout w=3.7u l=3.7u model=cap_cmim spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+N 2320 -330 2320 -360 {}
+N 2320 -270 2320 -240 {}
+C {lab_pin.sym} 2320 -360 0 0 {name=l107 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2320 -240 0 0 {name=l108 sig_type=std_logic lab=vss}

@@ -92,7 +92,7 @@ def test_header(netlist):
     header, body = block(netlist)
     print(f"header: {header}, {len(body)} lines", flush=True)
     assert header == HEADER
-    assert len(body) == 78
+    assert len(body) == 82
 
 
 def test_no_multiplier_or_ideal_element(netlist):

@@ -96,9 +96,16 @@ xm7b m7 n vss vss sg13_lv_nmos w=0.15u l=1.2u ng=1
 * a small MIM on g, so that g slews over several time steps when cd crosses; with no capacitor
 * on g some mismatch samples of the offset bench stopped on a step too small (benches/study/wur_pair_stop.py)
 xcg g vss cap_cmim w=2u l=2u
-* two inverters to out
+* two inverters to out; the first pulls gb down through the limiter xmgf1, xmgf2 (two units from n)
+* into the MIM cgb, so that g must stay high for several carrier periods before out rises, while gb
+* rises at once when g falls: the chatter of g at rising edges does not reach out
 xmi1p gb g vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xmi1n gb g vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+xmi1n gb g sf vss sg13_lv_nmos w=0.15u l=1u ng=1
 xmi2p out gb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xmi2n out gb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xmgf1 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmgf2 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
+xcgb gb vss cap_cmim w=20u l=20u
+* a 20 fF MIM load on out, so that out's edge is not the only sub-picofarad node that swings
+xcout out vss cap_cmim w=3.7u l=3.7u
 .ends wur

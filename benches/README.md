@@ -21,7 +21,7 @@ The word 0xB27C14DD is sent MSB first at 10 kb/s after two idle bits, and one id
 
 The pattern bench decodes the word three times: with no forced difference, and with v(bd) - v(br) forced to +2 mV and -2 mV over the idle bits. The force is a DC current into br, solved from the transfer of the noise run's .ac at 10 Hz and the first decoding's own idle difference, and each decoding prints the difference it probed. errors, idd_ua and ripple_mv are the worst of the three. ripple_mv is the largest peak-to-peak of v(cd) over one carrier period with the carrier on, less its straight-line trend.
 
-A fourth run, with no noise, finds the signal margin. Under a steady carrier the forced difference steps to -8 mV and is then ramped back to 0 mV in 0.4 ms, and margin_mv is the difference (averaged over the carrier period before the crossing) at which out rises, taken against the signal, less 2 mV. Out rises late on a ramp, so the figure errs low.
+A fourth run, with no noise, finds the signal margin. Under a steady carrier the forced difference steps to -8 mV and is then ramped back to 0 mV in 0.4 ms, and margin_mv is the difference (averaged over the carrier period before the crossing) at which out rises, taken against the signal, less 2 mV. Out rises late on a ramp, so the figure errs low; the pulse filter on gb adds to that, since out rises only once g has stayed high for about 5.5 us (fast_hot) to 13 us (slow_cold).
 
 While the carrier is on, the step is set by breakpoints. In the decodings a dummy source places one every third of a carrier period, which gives about 16 points a period at uneven steps, and elsewhere the step may grow to 2 us. The detector's signal is a current rectified by the junction, and ngspice's sum of it over uneven steps is biased: on the margin ramp at slow_hot, v(bd) jumped by up to 0.5 mV and the margin read 0.47 mV low. The margin run therefore steps evenly, 16 times a period, on the edges of an XSPICE square-wave clock gated by the envelope, and came within 0.03 mV of a run on a fixed 25 ns step. The clock's edges make ngspice reject about one step in eight, and a decoding on them took 70,000 to 95,000 points and 265 s to 540 s, so the decodings keep the cheaper grid. The once-off convergence run (`study/wur_pattern_convergence.py`) shows that this grid and ngspice's default reltol hide chatter: at six breakpoints a period and reltol = 1e-4 the -2 mV decoding gains 12 errors at fast_cold and 16 at fast_hot, all at rising edges, so errors reads low at the fast corners. An XSPICE element anywhere in the deck, even the stopped clock, nearly doubled a decoding's points, so the decodings leave the clock out. See `study/README.md`.
 
