@@ -10,7 +10,7 @@ from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench.trips import difference_at, read_trace, read_vth, threshold_mv, trips, vth_at  # noqa: E402
 
 START_S = 2e-3
-TURN_S = 11e-3
+TURN_S = 8e-3
 HOLD_S = 1.9e-3
 SPAN_MV = 3.0
 

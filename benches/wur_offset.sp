@@ -4,21 +4,22 @@
 * 1 ms and stays there, so that v(bd) - v(br) follows
 * the sweep, so every forced value is the probed difference itself while bd follows
 * br through the shared bias. The sweep spans VT ln(8/7) +- 3 mV, up from 2 ms to
-* 10 ms and back from 11 ms to 19 ms, and the post script finds the trips.
-* The step is held to 5 us: at 20 us the edges of g and gb fell inside one step, and Newton's
+* 7 ms and back from 8 ms to 13 ms, and the post script finds the trips.
+* The step is held to 2.5 us: at 20 us the edges of g and gb fell inside one step, and Newton's
 * iteration on the PSP devices, which have no voltage limiting in the kit's model, diverged in
-* some mismatch samples (doc/design_review.rst, finding 17).
+* some mismatch samples; at 5 us 3 of 480 held-out samples still stopped near the rising trip
+* (doc/design_review.rst, finding 17).
 * Backward Euler and a 0.1 us first step are used because trapezoidal runs stopped
 * on a step too small during start-up in some mismatch samples.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrf rf 0 0
-bforce 0 br i = pwl(time, 0, 0, 0.5m, 0, 1m, 1m, 19m, 1m)*(v(xdut.bd) - v(br) - 8.617333e-5*(temper+273.15)*ln(8/7) - pwl(time, 0, -3m, 2m, -3m, 10m, 3m, 11m, 3m, 19m, -3m))
+bforce 0 br i = pwl(time, 0, 0, 0.5m, 0, 1m, 1m, 13m, 1m)*(v(xdut.bd) - v(br) - 8.617333e-5*(temper+273.15)*ln(8/7) - pwl(time, 0, -3m, 2m, -3m, 7m, 3m, 8m, 3m, 13m, -3m))
 xdut rf out br vdd 0 wur
 
 .control
 set num_threads=1
 option method=gear maxord=1
-tran 0.1u 19m 0 5u
+tran 0.1u 13m 0 2.5u
 let dv_mv = (v(xdut.bd) - v(br))*1000
 meas tran e_v find v(xdut.e) at=1.9m
 meas tran idd_a avg i(vdd) from=1m to=2m

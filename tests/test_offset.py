@@ -164,7 +164,7 @@ def post(folder, **environment):
 
 
 def test_post_prints_the_offset(tmp_path):
-    write_trace(tmp_path / "offset.dat", sweep(3.6, 3.3, turn=11e-3, stop=19e-3, centre=threshold_mv(27)))
+    write_trace(tmp_path / "offset.dat", sweep(3.6, 3.3, turn=8e-3, stop=13e-3, centre=threshold_mv(27)))
     result = post(tmp_path, SIGNOFF_TEMP="27")
     print(result.stdout, result.stderr, flush=True)
     assert result.returncode == 0
