@@ -140,7 +140,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 14
      - The simulation carrier makes out chatter.
      - The ripple at the gain stage's input in the sizing report; ``pattern.ripple_mv`` and ``pattern_errors``.
-     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, for the stop of finding 17, which it mends on the seed it was chosen on but not on every sample. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 offset runs of seed 231223 at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4, repeated on the mended stage (``benches/study/wur_pattern_convergence.py``, 22 min on six cores), gave 0, 0 and 22 errors at fast_hot (none, +2 mV, -2 mV) and 0 elsewhere, and moved ``margin_mv`` to 1.890 mV (typical), 2.601 mV (slow_cold), 0.886 mV (slow_hot), 1.462 mV (fast_hot) and 2.805 mV (fast_cold), so it still does not converge. At the stop issue's second session the chatter was kept from out by a pulse filter, which is not hysteresis. The first inverter's NMOS now pulls gb down only through a limiter of two units from n (xmgf1 and xmgf2, W 2 um, L 8 um) into a 20 um by 20 um MIM on gb, and its PMOS pulls gb up at once. So g must stay high for about 5.5 us at fast_hot to 13 us at slow_cold before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point, 35.8 nA at fast_hot and 12.5 nA at slow_cold), the 1 MHz chatter of g at rising edges does not reach out, and a falling edge is not delayed. A 20 fF MIM loads out. ``python -m levelwake.sizing wur --rst doc/sizing.rst`` on this netlist gives a decision delay of 20.1 us at slow_cold and 17.4 us at slow_hot (7.6 us and 8.2 us before) and ripple of 26.2 mV and 50.6 mV, and the area table 26,548 um2 with the MIM over the devices. In ``make signoff-wur`` (the run of this change, 14 min 48 s on eight cores) every decoding at every corner gave 0 errors, so ``wur:spec:pattern_errors/schematic`` is removed. ``ripple_mv`` was 31.4 mV (slow_cold), 41.9 mV (slow_hot), 65.9 mV (typical), 116.4 mV (fast_cold) and 128.5 mV (fast_hot), still not well below the gain stage's n VT, so ``levelwake:miss:carrier_ripple`` stays. ``margin_mv`` fell to 2.389, 0.665, 1.741, 2.568 and 0.838 mV in the same order (2.513, 0.758, 2.032, 2.683 and 1.290 mV before); the cause of the fall, largest at fast_hot, was not traced; out now rises on the margin ramp only once g has stayed high for the filter's time, and g chatters longest where the ripple is largest, which would make the figure err lower, but that was not checked. The least idle margin was 0.652 mV at slow_cold (0.734 mV before) with the 5 us offset bench, because the faster sweep of finding 17 lowers the falling trip; the 2.5 us bench's sweep is faster again, and its figures are those of the last CI run. The stretch row ``supply_current_stretch`` now misses: 0.530 uA at fast_hot over the word against 0.5 uA (0.465 uA before), because gb crosses the second inverter's threshold slowly and that inverter (W 0.5 um, L 0.5 um) draws crowbar current meanwhile. A second inverter of W 0.15 um and L 4 um brought the word's current at fast_hot back to 0.460 uA in a scratch decoding, but ``make vth`` then stopped on a time step too small at the typical corner, 27 °C, at 76 us, so it was not kept. Filter variants before this one, in scratch runs of the offset bench's 240 decks of seed 20261223 at a 5 us step: a limiter of two unit devices in series (about half a unit) with a 10 um MIM stopped 7 runs, one unit with a 14 um MIM 2, two units with a 20 um MIM 2, and that with the 20 fF load on out 1; that series limiter stopped 70 of 240 at the 20 us step. Two ripple cuts were tried first in scratch decodings of the pattern bench's decks (fast_hot with -2 mV, and four other corners): 300 kohm to 1.2 Mohm of rhigh between each collector and its cascode took the ripple at fast_hot from 127 mV to 70 mV, 46.5 mV, 35 mV and 22 mV, but 600 kohm left 4 errors and more took the pair's VCE so that out no longer rose at 1.2 Mohm; 50 fF or 100 fF of MIM on cd left 12 and 10 errors at fast_hot and gave 1 and 9 at slow_cold with +2 mV, where the falling edge came late. Hysteresis was tried once more, as a switched sink: out low sinks about 60 times the current of out high (M6 at W 1 um, L 4 um, the sink of two 0.15 um by 12 um devices, and a 3 um by 8 um unit switched by gb). In scratch offset runs of the first 30 decks of seed 20261223 at each temperature it stopped 9 and 22 runs at the 20 us step and 4 and 6 at 5 us, and its trips lay 0.43 mV to 0.51 mV apart at the input, so it is not kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4 on the filter (``benches/study/wur_pattern_convergence.py --jobs 6``, 19 min 38 s) gave 0 errors in every decoding at every corner, as sign-off, and moved ``margin_mv`` by -0.002 mV (typical), -0.090 mV (slow_cold), +0.013 mV (slow_hot), -0.039 mV (fast_hot) and +0.227 mV (fast_cold, 2.568 to 2.795 mV), so only the fast_cold margin misses the 0.1 mV allowed (``levelwake:miss:pattern_convergence``). There is therefore no designed hysteresis at cd or at the input at any corner. The finding stands open as ``levelwake:miss:carrier_ripple`` and ``levelwake:miss:hysteresis_stop``.
+     - Open. The same sizing run gives 38.6 mV peak to peak at slow_cold and 50.0 mV at slow_hot on cd with 2.4 pF collector filter capacitors, which is not well below the gain stage's n VT of 29 mV to 36 mV. By the report's scaling each capacitor must grow to about 6.7 pF. ``pattern.ripple_mv`` is 33 mV (slow_cold) to 126 mV (fast_hot) (see finding 4), still not well below n VT. At fast_hot, where it is largest, out fell and rose again within 1 us of a rising edge in the -2 mV decoding, which ``pattern_errors`` counts as 2 errors, and the convergence run of finding 4 shows more of the same at both fast corners. Five changes to the gain stage were tried later in the carrier issue, and none is kept. Unless named, each figure below is from a scratch decoding of the pattern bench's own deck on the changed netlist, with the force of the sign-off run, and the decks were not kept. An RC of 1.2 Mohm of rhigh and 2 pF of thick-oxide NMOS ahead of m6 cut the ripple at m6's gate to 1.7 mV to 6.7 mV, but cd's recovery current of about 1 nA then had to charge the 2 pF, and out stayed high into the following bit in the no-force or the +2 mV decoding at typical, slow_cold and slow_hot (9 errors each, ``signoff sim signoff/wur.toml pattern --schematic``, whose margin runs crashed in ngspice with exit -11). A thin-oxide NMOS capacitor was not tried, because its gate current is 186 nA per 100 um2 at 1.2 V at fast_hot. 2 Mohm of rhigh between each pair collector and its cascode took its drop off the pair's VCE, which at slow_hot left 40 mV (collectors at 0.194 V, e at 0.154 V), so the pair saturated and the first stage no longer tripped at DC even with 8 mV forced. 100 fF of MIM on g with an eight times stronger sink still chattered in the -2 mV decoding at fast_hot (4 errors in the pattern bench of a ``signoff run signoff/wur.toml`` that was stopped before its end), and 300 fF with a 24 times stronger sink gave 2 errors. It also raised VTH by 0.03 mV to 0.15 mV. A Schmitt trigger on g with the same capacitor gave 0 errors in all fifteen decodings of ``signoff run signoff/wur.toml``, but ngspice stopped on a time step too small, at an npn13G2 of the pair, in 10 of the 80 offset runs and 3 of the 5 start-up runs. Current hysteresis, a copy of a quarter of the sink current switched into g while out is high, decoded the three cases tried (fast_hot at -2 mV, slow_cold and typical at +2 mV) without error but stopped the same way in ``make vth`` (fast_cold, 60 °C), with the first inverter at L 10 um in two of five decodings, and with a 20 fF capacitor on the switch's internal node as well in a start-up run. With half the sink current, out stayed high into the following bit at slow_cold (7 errors). The carrier issue therefore kept the gain stage that its sign-off runs measured. At the stop issue g took a 2 um by 2 um MIM to vss and m7a and m7b went to L 1.2 um, for the stop of finding 17, which it mends on the seed it was chosen on but not on every sample. In ``signoff run signoff/wur.toml`` at that issue the -2 mV decoding gave 28 errors at fast_hot (46 transitions against 18) and the no-force decoding 4 there, and every other corner and decoding gave 0. ``ripple_mv`` was 31.4 mV (slow_cold), 42.4 mV (slow_hot), 66.5 mV (typical), 116.9 mV (fast_cold) and 127.0 mV (fast_hot), and ``margin_mv`` 2.513, 0.758, 2.032, 2.683 and 1.290 mV. In two scratch runs of ``signoff sim signoff/wur.toml pattern --schematic`` a larger capacitor on g did worse. 3 um by 3 um gave 10 errors at fast_hot, 4 at fast_cold and 9 at slow_cold, and 8.2 um by 8.2 um gave 14 at slow_cold and 9 at slow_hot, where out fell up to 300 us late. The sink's excess over M6's idle current charges the capacitor, and with the +2 mV force at slow_cold that excess is small. A capacitor on g cannot replace hysteresis. The ripple on g is about the swing of g times the carrier period over g's fall time, so a capacitor that filters more also slows the falling edge. Hysteresis was tried once more on the mended stage, as a third sink device (W 0.15 um, L 2.4 um, gate on n) from g to out, which adds a sink equal to M7's while out is low. In the 120 offset runs of seed 231223 at 0 °C (20 us step) it stopped 15 runs at the falling trip, and 5 with a 10 um by 10 um PMOS capacitor on n as well, so no hysteresis is kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4, repeated on the mended stage (``benches/study/wur_pattern_convergence.py``, 22 min on six cores), gave 0, 0 and 22 errors at fast_hot (none, +2 mV, -2 mV) and 0 elsewhere, and moved ``margin_mv`` to 1.890 mV (typical), 2.601 mV (slow_cold), 0.886 mV (slow_hot), 1.462 mV (fast_hot) and 2.805 mV (fast_cold), so it still does not converge. At the stop issue's second session the chatter was kept from out by a pulse filter, which is not hysteresis. The first inverter's NMOS now pulls gb down only through a limiter of two units from n (xmgf1 and xmgf2, W 2 um, L 8 um) into a 20 um by 20 um MIM on gb, and its PMOS pulls gb up at once. So g must stay high for about 5.5 us at fast_hot to 13 us at slow_cold before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point, 35.8 nA at fast_hot and 12.5 nA at slow_cold), the 1 MHz chatter of g at rising edges does not reach out, and a falling edge is not delayed. A 20 fF MIM loads out. ``python -m levelwake.sizing wur --rst doc/sizing.rst`` on this netlist gives a decision delay of 20.1 us at slow_cold and 17.4 us at slow_hot (7.6 us and 8.2 us before) and ripple of 26.2 mV and 50.6 mV, and the area table 26,548 um2 with the MIM over the devices. In ``make signoff-wur`` (the run of this change, 14 min 48 s on eight cores) every decoding at every corner gave 0 errors, so ``wur:spec:pattern_errors/schematic`` is removed. ``ripple_mv`` was 31.4 mV (slow_cold), 41.9 mV (slow_hot), 65.9 mV (typical), 116.4 mV (fast_cold) and 128.5 mV (fast_hot), still not well below the gain stage's n VT, so ``levelwake:miss:carrier_ripple`` stays. ``margin_mv`` fell to 2.389, 0.665, 1.741, 2.568 and 0.838 mV in the same order (2.513, 0.758, 2.032, 2.683 and 1.290 mV before); the cause of the fall, largest at fast_hot, was not traced; out now rises on the margin ramp only once g has stayed high for the filter's time, and g chatters longest where the ripple is largest, which would make the figure err lower, but that was not checked. The least idle margin was 0.652 mV at slow_cold (0.734 mV before) with the 5 us offset bench, because the faster sweep of finding 17 lowers the falling trip; the 2.5 us bench's sweep is faster again, and in the clean-clone CI run of 7ebcc0d (six cores) the least idle margin was 0.598 mV at slow_cold, with the pattern figures above unchanged. The stretch row ``supply_current_stretch`` now misses: 0.530 uA at fast_hot over the word against 0.5 uA (0.465 uA before), because gb crosses the second inverter's threshold slowly and that inverter (W 0.5 um, L 0.5 um) draws crowbar current meanwhile. A second inverter of W 0.15 um and L 4 um brought the word's current at fast_hot back to 0.460 uA in a scratch decoding, but ``make vth`` then stopped on a time step too small at the typical corner, 27 °C, at 76 us, so it was not kept. Filter variants before this one, in scratch runs of the offset bench's 240 decks of seed 20261223 at a 5 us step: a limiter of two unit devices in series (about half a unit) with a 10 um MIM stopped 7 runs, one unit with a 14 um MIM 2, two units with a 20 um MIM 2, and that with the 20 fF load on out 1; that series limiter stopped 70 of 240 at the 20 us step. Two ripple cuts were tried first in scratch decodings of the pattern bench's decks (fast_hot with -2 mV, and four other corners): 300 kohm to 1.2 Mohm of rhigh between each collector and its cascode took the ripple at fast_hot from 127 mV to 70 mV, 46.5 mV, 35 mV and 22 mV, but 600 kohm left 4 errors and more took the pair's VCE so that out no longer rose at 1.2 Mohm; 50 fF or 100 fF of MIM on cd left 12 and 10 errors at fast_hot and gave 1 and 9 at slow_cold with +2 mV, where the falling edge came late. Hysteresis was tried once more, as a switched sink: out low sinks about 60 times the current of out high (M6 at W 1 um, L 4 um, the sink of two 0.15 um by 12 um devices, and a 3 um by 8 um unit switched by gb). In scratch offset runs of the first 30 decks of seed 20261223 at each temperature it stopped 9 and 22 runs at the 20 us step and 4 and 6 at 5 us, and its trips lay 0.43 mV to 0.51 mV apart at the input, so it is not kept (``levelwake:miss:hysteresis_stop``). The convergence run of finding 4 on the filter (``benches/study/wur_pattern_convergence.py --jobs 6``, 19 min 38 s) gave 0 errors in every decoding at every corner, as sign-off, and moved ``margin_mv`` by -0.002 mV (typical), -0.090 mV (slow_cold), +0.013 mV (slow_hot), -0.039 mV (fast_hot) and +0.227 mV (fast_cold, 2.568 to 2.795 mV), so only the fast_cold margin misses the 0.1 mV allowed (``levelwake:miss:pattern_convergence``). There is therefore no designed hysteresis at cd or at the input at any corner. The finding stands open as ``levelwake:miss:carrier_ripple`` and ``levelwake:miss:hysteresis_stop``.
    * - 15
      - A source at br moves bd through the shared Vbias.
      - The offset bench, which forces the probed difference itself; ``tests/test_offset.py``.
@@ -174,7 +174,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 19
      - Out chatters on the carrier ripple, also with the held-out word 0xAAECF795.
      - ``pattern_errors`` with its three decodings.
-     - Open (see finding 14). On the mended stage of finding 17 the held-out word gave 2 errors (no force) and 38 (-2 mV) at fast_hot and 0 in every other decoding and corner, in a scratch copy of the project with only the word changed (``signoff sim signoff/wur.toml pattern --schematic``). The sign-off word gave 4 and 28 there. The word was not run again on the pulse filter of finding 14, on which the sign-off word gives 0 errors.
+     - Mended on the schematic by the pulse filter; the ripple itself stays open (see finding 14). On the mended stage of finding 17 the held-out word gave 2 errors (no force) and 38 (-2 mV) at fast_hot and 0 in every other decoding and corner, in a scratch copy of the project with only the word changed (``signoff sim signoff/wur.toml pattern --schematic``). The sign-off word gave 4 and 28 there. On the pulse filter of finding 14 the same scratch run (a copy of 7ebcc0d with only the word changed, 6 min 34 s on six cores) gave 0 errors in all fifteen decodings, and ripple_mv of 31.4 mV (slow_cold) to 128.0 mV (fast_hot).
    * - 20
      - The simulation carrier is judged by formula only.
      - ``benches/study/wur_rf_reference.py``; settled transients at 2.4 GHz and on the simulation carrier.
