@@ -106,6 +106,7 @@ xmi2n out gb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmgf1 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
 xmgf2 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
 xcgb gb vss cap_cmim w=20u l=20u
-* a 20 fF MIM load on out, so that out's edge is not the only sub-picofarad node that swings
+* about 20 fF of MIM on out: with it the offset bench at a 5 us step stopped 1 of 240 scratch runs,
+* against 2 without it (doc/design_review.rst, finding 14)
 xcout out vss cap_cmim w=3.7u l=3.7u
 .ends wur
