@@ -10,7 +10,8 @@
 * vdd, through 1 mS each) and prints dc_inject_ua, the current that the start-up path drives
 * into n there: the path's action at DC, with no help from a ramp.
 * Backward Euler and a 0.1 us first step, as in the offset bench, and a 5 us step bound: at 20 us
-* a run stopped at fast_hot 21.5 us after the ramp (doc/design_review.rst, finding 17).
+* two runs stopped at fast_hot at 21.5 us, 11.5 us after the 10 us ramp (doc/design_review.rst,
+* finding 17).
 .param tr=10u td=1 ik=0 hold=0
 vdd vdd 0 pwl(0 0 {tr} {vdd} {td} {vdd} {td+1u} 0 {td+11u} 0 {td+21u} {vdd})
 vrf rfs 0 0
