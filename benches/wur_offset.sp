@@ -7,7 +7,8 @@
 * 7 ms and back from 8 ms to 13 ms, and the post script finds the trips.
 * The step is held to 2.5 us: at 20 us the edges of g and gb fell inside one step, and Newton's
 * iteration on the PSP devices, which have no voltage limiting in the kit's model, diverged in
-* some mismatch samples; at 5 us 3 of 480 held-out samples still stopped near the rising trip
+* some mismatch samples; at 5 us 3 of 480 samples of two seeds that CI does not use still stopped
+* near the rising trip
 * (doc/design_review.rst, finding 17).
 * Backward Euler and a 0.1 us first step are used because trapezoidal runs stopped
 * on a step too small during start-up in some mismatch samples.
