@@ -59,11 +59,12 @@ compare: layouts
 sizing: venv
 	$(PY) -m levelwake.sizing wur
 
-# The pair's Monte Carlo against the prediction, run outside CI with N=500; it rewrites the sizing report
+# The pair's and the block's offset Monte Carlo against the prediction, run outside CI with N=500.
+# The sizing report runs first, because it writes the prediction that the block's runs are held to.
 N ?= 40
-mc: layouts
-	$(PY) -m levelwake.sizing mc --samples $(N) --rst doc/sizing_mc.rst
+mc: layouts build/wur.spice
 	$(PY) -m levelwake.sizing wur --rst doc/sizing.rst
+	$(PY) -m levelwake.sizing mc --samples $(N) --rst doc/sizing_mc.rst
 
 drc lvs pex: layouts
 	signoff run signoff/prim.toml --only $@

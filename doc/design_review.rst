@@ -170,7 +170,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 18
      - CI's 40 fixed samples read the offset's sigma about 25 % low.
      - ``make mc N=500`` against the prediction.
-     - Open (``levelwake:mc:prediction``). The run of seed 231223 in finding 17 gives 0.421 mV and 0.505 mV at 0 °C and 60 °C against the prediction's 0.407 mV and 0.483 mV.
+     - Done outside CI (``doc/sizing_mc.rst``). ``make mc N=500`` at the offset issue (seed 500, schematic, typical corner, 42 min on five cores shared with other runs) finished 500 of 500 runs at each temperature. The offset's mean was 0.021 mV and 0.022 mV and its sigma 0.414 mV and 0.497 mV at 0 °C and 60 °C, against the prediction's 0.407 mV and 0.483 mV. Three standard errors of 500 samples are 0.039 mV and 0.047 mV on the sigma, so the prediction agrees at both temperatures, and |mean| + 3 sigma is 1.263 mV and 1.512 mV against 2 mV. The mean and sigma read from the runs equal ``signoff sim``'s own mean -+ 3 sigma of the same runs within 0.1 uV, which the command checks. CI's 40 fixed samples gave 1.128 mV at 60 °C in the clean-clone run of the stop issue's second session, under this run's 1.512 mV, so the row's margin is taken from this run.
    * - 19
      - Out chatters on the carrier ripple, also with the held-out word 0xAAECF795.
      - ``pattern_errors`` with its three decodings.

@@ -350,6 +350,141 @@ def test_run_refuses_sample_count(monkeypatch, samples):
     assert calls == []
 
 
+# Read and compare the block's offset Monte Carlo
+
+def write_offsets(folder, temp, figures):
+    for index, figure in enumerate(figures, start=1):
+        run = folder / f"typical_temp_{temp:.1f}_sample_5000{index:04d}"
+        run.mkdir(parents=True)
+        if figure is not None:
+            (run / "post.log").write_text(f"rising_mv = 3.5\n{figure}\nvth_mv = 3.2\n")
+
+
+def test_read_offsets_names_stopped_runs(tmp_path):
+    write_offsets(tmp_path, 0, ["offset_mv = 0.25", None, "offset_mv = -1e-1"])
+    write_offsets(tmp_path, 60, ["offset_mv = 0.5", "offset_mv = 0.7"])
+    values, stopped = mc.read_offsets(tmp_path, 0.0, 3)
+    assert values == [0.25, -0.1]
+    assert stopped == ["typical_temp_0.0_sample_50000002"]
+    assert mc.read_offsets(tmp_path, 60.0, 2) == ([0.5, 0.7], [])
+
+
+@pytest.mark.parametrize("figures, samples, message", [
+    (["offset_mv = 0.2"], 2, "1 runs at 0 degC, not 2"),
+    (["offset_mv = 0.2", "offset_mv = 0.2\noffset_mv = 0.3"], 2, "2 times"),
+    (["offset_mv = 0.2", "offset_mv = nan"], 2, "offset_mv = nan"),
+    (["offset_mv = 0.2", "offset_mv = 0.2.1"], 2, "not a number"),
+], ids=["missing_run", "figure_twice", "not_finite", "garbled"])
+def test_bad_offsets(tmp_path, figures, samples, message):
+    write_offsets(tmp_path, 0, figures)
+    with pytest.raises(LevelwakeError, match=message):
+        mc.read_offsets(tmp_path, 0.0, samples)
+
+
+def test_compare_offset_by_hand():
+    # 0.1 +- 0.4 in equal halves: mean 0.1, sigma 0.4 sqrt(n / (n - 1))
+    values = [0.5, -0.3] * 250
+    sigma = 0.4 * math.sqrt(500 / 499)
+    found = mc.compare_offset(values, [], 0.4, 0.15)
+    print(f"500 runs: mean {found['mean_mv']:.5f}, sigma {found['sigma_mv']:.5f}, worst {found['worst_mv']:.5f}",
+          flush=True)
+    assert found["mean_mv"] == pytest.approx(0.1, rel=1e-12)
+    assert found["sigma_mv"] == pytest.approx(sigma, rel=1e-12)
+    assert found["mean_error_mv"] == pytest.approx(sigma / math.sqrt(500), rel=1e-12)
+    assert found["sigma_error_mv"] == pytest.approx(sigma / math.sqrt(998), rel=1e-12)
+    assert found["worst_mv"] == pytest.approx(0.1 + 3 * sigma, rel=1e-12)
+    assert found["mean_agrees"] and found["sigma_agrees"] and found["met"]
+
+
+def test_compare_offset_limits_either_side():
+    values = [0.5, -0.3] * 250
+    base = mc.compare_offset(values, [], 0.4, 0.15)
+    mean_reach = 0.1 - 3 * base["mean_error_mv"]
+    sigma_reach = 3 * base["sigma_error_mv"]
+
+    # Put the kept mean and the predicted sigma just inside and just past 3 standard errors
+    assert mc.compare_offset(values, [], 0.4, mean_reach * (1 + 1e-6))["mean_agrees"]
+    assert not mc.compare_offset(values, [], 0.4, mean_reach * (1 - 1e-6))["mean_agrees"]
+    for side in (1, -1):
+        predicted = base["sigma_mv"] + side * sigma_reach * (1 - 1e-6)
+        assert mc.compare_offset(values, [], predicted, 0.15)["sigma_agrees"]
+        predicted = base["sigma_mv"] + side * sigma_reach * (1 + 1e-6)
+        assert not mc.compare_offset(values, [], predicted, 0.15)["sigma_agrees"]
+
+    # Hold |mean| + 3 sigma to the limit just either side, with the mean negative as well
+    for sign in (1, -1):
+        shifted = [sign * value for value in values]
+        worst = base["worst_mv"]
+        assert mc.compare_offset(shifted, [], 0.4, 0.15, limit_mv=worst * (1 + 1e-9))["met"]
+        assert not mc.compare_offset(shifted, [], 0.4, 0.15, limit_mv=worst * (1 - 1e-9))["met"]
+
+
+def test_stopped_run_fails_the_comparison():
+    found = mc.compare_offset([0.5, -0.3] * 250, ["typical_temp_0.0_sample_50000007"], 0.4, 0.15)
+    assert found["samples"] == 501 and found["finished"] == 500
+    assert not found["mean_agrees"] and not found["sigma_agrees"] and not found["met"]
+    with pytest.raises(LevelwakeError, match="cannot give a sigma"):
+        mc.compare_offset([0.1], ["a", "b"], 0.4, 0.15)
+
+
+def test_read_prediction(tmp_path):
+    path = tmp_path / "prediction.json"
+    path.write_text('{"sigma_mv": {"0": 0.4072, "60": 0.4826}, "mean_budget_mv": 0.15}')
+    assert mc.read_prediction(path) == ({0.0: 0.4072, 60.0: 0.4826}, 0.15)
+    with pytest.raises(LevelwakeError, match="missing"):
+        mc.read_prediction(tmp_path / "none.json")
+    for text in ('{"sigma_mv": {"0": "x"}, "mean_budget_mv": 0.15}', '{"sigma_mv": {"0": 0.4}}', "not json",
+                 '{"sigma_mv": {"0": -0.4}, "mean_budget_mv": 0.15}'):
+        path.write_text(text)
+        with pytest.raises(LevelwakeError):
+            mc.read_prediction(path)
+
+
+def test_signoff_bounds_against_the_runs(tmp_path):
+    values = [0.5, -0.3] * 250
+    found = mc.compare_offset(values, [], 0.4, 0.15)
+    low, high = found["mean_mv"] - 3 * found["sigma_mv"], found["mean_mv"] + 3 * found["sigma_mv"]
+    path = tmp_path / "values.csv"
+    where = '"typical temp=60.0, 3sigma of 500 samples"'
+    path.write_text(f"row,where,value,unit,netlist\noffset,{where},{high},mV,schematic\n"
+                    f"offset,{where},{low},mV,schematic\n")
+    bounds = mc.signoff_bounds(path, 60.0, 500)
+    assert bounds == (pytest.approx(low), pytest.approx(high))
+    assert mc.agrees_with_signoff(found, bounds)
+    assert not mc.agrees_with_signoff(found, (low, high + 2e-4))
+    assert not mc.agrees_with_signoff(found, (low - 2e-4, high))
+    with pytest.raises(LevelwakeError, match="0 offset values"):
+        mc.signoff_bounds(path, 0.0, 500)
+    path.write_text(f"row,where,value,unit,netlist\noffset,{where},x,mV,schematic\noffset,{where},1,mV,schematic\n")
+    with pytest.raises(LevelwakeError, match="not a number"):
+        mc.signoff_bounds(path, 60.0, 500)
+
+
+@pytest.mark.parametrize("stopped_at, code", [(None, 0), (0.0, 1), (60.0, 1)], ids=["none", "cold", "hot"])
+def test_monte_carlo_fails_on_a_stopped_run(monkeypatch, tmp_path, stopped_at, code):
+    from levelwake.sizing import __main__ as command
+    values = [0.5, -0.3] * 250
+    (tmp_path / "prediction.json").write_text('{"sigma_mv": {"0": 0.4, "60": 0.4}, "mean_budget_mv": 0.15}')
+    runs = {temp: (values, ["typical_temp_x_sample_5"] if temp == stopped_at else []) for temp in (0.0, 60.0)}
+    monkeypatch.setattr(command.mc, "run", lambda samples: [1.0, -1.0] * 250)
+    monkeypatch.setattr(command, "hbt_pair_sigma", lambda *args: 1.0e-3)
+    monkeypatch.setattr(command.mc, "run_offset", lambda samples, seed: (runs, 1 if stopped_at is not None else 0))
+    monkeypatch.setattr(command.mc, "signoff_bounds", lambda path, temp, samples: (0.1 - 1.2 * math.sqrt(500 / 499),
+                                                                                   0.1 + 1.2 * math.sqrt(500 / 499)))
+    rst = tmp_path / "mc.rst"
+    assert command.main(["mc", "--samples", "500", "--rst", str(rst), "--folder", str(tmp_path)]) == code
+    text = rst.read_text()
+    print(text[-400:], flush=True)
+    assert "Monte Carlo of the block's offset" in text
+    assert ("These runs stopped: typical_temp_x_sample_5." in text) is (stopped_at is not None)
+
+
+@pytest.mark.parametrize("samples", [1, True], ids=["one", "bool"])
+def test_run_offset_refuses_sample_count(samples):
+    with pytest.raises(LevelwakeError, match="at least 2"):
+        mc.run_offset(samples)
+
+
 # Check the mirror term by hand
 
 def test_mirror_term_by_hand():

@@ -1,6 +1,7 @@
 """Command line of the sizing script."""
 
 import argparse
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ from levelwake.sizing.corners import read_corners, typical_at
 from levelwake.sizing.mismatch import read_mismatch
 from levelwake.sizing.offset import (MIRROR_LENGTHS_UM, MIRROR_WIDTHS_UM, ROW_LIMIT_UM, UNITS_PER_SIDE, Budget,
                                      Candidate, Contributor, Operating, Size, base_resistor_sigma,
-                                     gain_stage_sigma, hbt_pair_sigma, judge, least_area, mirror_terms)
+                                     gain_stage_sigma, hbt_pair_sigma, judge, least_area, mirror_terms, total)
 from levelwake.sizing.report import NOTE, frozen_check, hand_sizes, mc_rst, rst, text
 from levelwake.sizing.sweep import (LENGTHS_UM, MOS, Job, gm_id_at, hbt_at, output_ohm, read_table, run_all,
                                     table_path, write_tables)
@@ -138,6 +139,9 @@ def wur(args):
                                         temps, budget))
         pick = least_area(candidates)
         frozen = frozen_check(pick)
+        prediction = {"sigma_mv": {f"{temp:g}": total(pick.contributors, temp) * 1e3 for temp in temps},
+                      "mean_budget_mv": budget.mean_v * 1e3}
+        (folder / "prediction.json").write_text(json.dumps(prediction, indent=1) + "\n")
         print(f"sizing: picked {pick.units} units a side and a 7:8 mirror of W {pick.mirror.width_um:g} um, "
               f"L {pick.mirror.length_um:g} um", flush=True)
 
@@ -182,11 +186,39 @@ def monte_carlo(args):
     print(f"pair: {result['samples']} samples, mean {result['mean_mv']:.3f} mV, sigma {result['sigma_mv']:.3f} mV "
           f"(standard error {result['error_mv']:.3f} mV), prediction {result['predicted_mv']:.3f} mV: "
           f"{'agrees' if result['agrees'] else 'DISAGREES'} within {result['spread']:g} standard errors")
+
+    # The block's offset bench at both temperatures against the sizing script's total
+    sigma, mean_budget = mc.read_prediction(Path(args.folder) / "prediction.json")
+    runs, code = mc.run_offset(args.samples, args.seed)
+    block = {}
+    for temp, (offsets, stopped) in runs.items():
+        if temp not in sigma:
+            raise LevelwakeError(f"the prediction has no sigma at {temp:g} degC")
+        block[temp] = mc.compare_offset(offsets, stopped, sigma[temp], mean_budget)
+        found = block[temp]
+        print(f"wur offset at {temp:g} degC: {found['finished']} of {found['samples']} runs finished, "
+              f"mean {found['mean_mv']:.3f} mV (standard error {found['mean_error_mv']:.3f}), "
+              f"sigma {found['sigma_mv']:.3f} mV (standard error {found['sigma_error_mv']:.3f}), "
+              f"prediction {found['predicted_mv']:.3f} mV: mean {'agrees' if found['mean_agrees'] else 'DISAGREES'}, "
+              f"sigma {'agrees' if found['sigma_agrees'] else 'DISAGREES'}; |mean| + 3 sigma "
+              f"{found['worst_mv']:.3f} mV", flush=True)
+        for name in found["stopped"]:
+            print(f"wur offset at {temp:g} degC: {name} stopped", flush=True)
+    if code and not any(found["stopped"] for found in block.values()):
+        raise LevelwakeError(f"signoff sim exited with {code} though every run printed an offset")
+
+    # Hold the statistic read here to signoff's own of the same runs
+    values = Path("build/signoff/wur.sim.offset/spec/values.csv")
+    for temp, found in block.items():
+        if not found["stopped"] and not mc.agrees_with_signoff(found, mc.signoff_bounds(values, temp, args.samples)):
+            raise LevelwakeError(f"mean -+ 3 sigma at {temp:g} degC differs from signoff's in {values}")
+
     if args.rst:
         command = f"python -m levelwake.sizing mc --samples {args.samples} --rst {args.rst}"
-        Path(args.rst).write_text(mc_rst(result, command))
+        Path(args.rst).write_text(mc_rst(result, command, block, args.seed))
         print(f"sizing: wrote {args.rst}")
-    return 0 if result["agrees"] else 1
+    agreed = result["agrees"] and all(found["mean_agrees"] and found["sigma_agrees"] for found in block.values())
+    return 0 if agreed else 1
 
 
 def main(argv=None):
@@ -197,9 +229,11 @@ def main(argv=None):
     block.add_argument("--block", default=str(transient.BLOCK), help="netlist holding .subckt wur")
     block.add_argument("--jobs", type=int, help="ngspice workers (default: the machine's cores, two at least)")
     block.add_argument("--rst", help="also write the report as reStructuredText")
-    sampled = commands.add_parser("mc", help="Monte Carlo of hbt_abba2 against the prediction")
+    sampled = commands.add_parser("mc", help="Monte Carlo of hbt_abba2 and of the block's offset against the prediction")
     sampled.add_argument("--samples", type=int, default=40)
     sampled.add_argument("--rst", help="also write the comparison as reStructuredText")
+    sampled.add_argument("--seed", type=int, default=mc.OFFSET_SEED, help="seed of the block's offset runs")
+    sampled.add_argument("--folder", default="build/sizing", help="folder of the sizing script's prediction.json")
     args = parser.parse_args(argv)
     try:
         return wur(args) if args.command == "wur" else monte_carlo(args)

@@ -254,7 +254,7 @@ def rst(context):
     return "\n".join(lines)
 
 
-def mc_rst(result, command):
+def mc_rst(result, command, block=None, seed=None):
     lines = ["Monte Carlo of the pair", "-----------------------", "",
              f"This section is written by ``{command}``. It runs ``signoff sim`` on the extracted ``hbt_abba2`` "
              "(8 npn13G2 units a side) with the bench ``benches/pair_offset.sp`` at the typical corner, and "
@@ -264,4 +264,33 @@ def mc_rst(result, command):
                     [[str(result["samples"]), f"{result['mean_mv']:.3f}", f"{result['sigma_mv']:.3f}",
                       f"{result['error_mv']:.3f}", f"{result['predicted_mv']:.3f}",
                       f"{'yes' if result['agrees'] else 'NO'}, within {result['spread']:g} standard errors"]])
+    if block:
+        lines += block_mc_rst(block, command, seed)
     return "\n".join(lines + [""])
+
+
+def block_mc_rst(block, command, seed):
+    spread = next(iter(block.values()))["spread"]
+    lines = ["", "Monte Carlo of the block's offset", "---------------------------------", "",
+             f"The same command runs the offset bench of wur (``benches/wur_offset.sp``) on the schematic at the "
+             f"typical corner with ``signoff sim signoff/wur.toml offset --seed {seed} --schematic`` at each "
+             "temperature, and reads ``offset_mv`` (the rising trip less VTH(T)) from every run. The prediction is "
+             "the root sum of squares of the sizing script's contributors above, and the mean is held to the "
+             f"part of the budget kept for it. Mean and sigma are given with {spread:g} standard errors of the sample "
+             f"count, and each agrees when the prediction lies within that interval. A run that stops fails the "
+             "comparison.", ""]
+    rows = []
+    for temp, found in block.items():
+        stopped = len(found["stopped"])
+        rows.append([f"{temp:g}", f"{found['finished']} of {found['samples']}",
+                     f"{found['mean_mv']:.3f} +- {spread * found['mean_error_mv']:.3f}",
+                     f"{found['mean_budget_mv']:.2f}", "yes" if found["mean_agrees"] else "NO",
+                     f"{found['sigma_mv']:.3f} +- {spread * found['sigma_error_mv']:.3f}",
+                     f"{found['predicted_mv']:.3f}", "yes" if found["sigma_agrees"] else "NO",
+                     f"{found['worst_mv']:.3f}" + ("" if not stopped else f" ({stopped} stopped)")])
+    lines += _table(["Temperature (degC)", "Runs finished", "Mean (mV)", "Mean kept (mV)", "Mean agrees",
+                     "Sigma (mV)", "Prediction (mV)", "Sigma agrees", "abs(mean) + 3 sigma (mV)"], rows)
+    stopped = [name for found in block.values() for name in found["stopped"]]
+    if stopped:
+        lines += ["", "These runs stopped: " + ", ".join(stopped) + "."]
+    return lines

@@ -58,7 +58,7 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 | `make lvs` | The same with `--only lvs`. |
 | `make pex` | The same with `--only pex`. |
 | `make sizing` | Runs the gm/ID and npn13G2 sweeps, predicts the detector's offset, simulates its decision delay and carrier ripple and prints the area table. |
-| `make mc N=500` | Runs the pair's Monte Carlo with N samples, compares it with the prediction and rewrites `doc/sizing_mc.rst` and `doc/sizing.rst`. |
+| `make mc N=500` | Rewrites `doc/sizing.rst`, then runs the pair's and the block's offset Monte Carlo with N samples, compares each with the prediction and rewrites `doc/sizing_mc.rst`. |
 | `make lock` | Runs `signoff lock`. |
 | `make clean` | Removes `build/`. The environment in `.venv` is kept. |
 | `python -m levelwake.build hbt_abba --out build/prim/hbt_abba.gds` | Builds one demo cell and writes its subcircuit beside it (`build/prim/hbt_abba.spice`). |
@@ -262,6 +262,8 @@ The table is from `signoff sim signoff/wur.toml idle --schematic` at the noise i
 The script refers every contributor of the detector's offset to v(bd) - v(br), at 0, 27 and 60 degC: the HBT pair (VT 0.1 sqrt(2/N) for N units a side), the threshold and current factor of the 7:8 PMOS mirror, the base resistors times the base current, and the gain stage over the first stage's gain. It picks the number of HBT units and the mirror's unit for the budget and writes `doc/sizing.rst` with `--rst`. `python -m levelwake.sizing wur --rst doc/sizing.rst`, run at the schematic issue, picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um units, and predicts |mean| + 3 sigma + 0.4 mV in hand of 1.772, 1.873 and 1.998 mV at 0, 27 and 60 degC against the 2 mV limit.
 
 `make mc N=500` runs `benches/pair_offset.sp` on the extracted `hbt_abba2` (8 units a side, 0.4 nA a unit) with 500 mismatch samples through `signoff sim`, and compares the sigma of its delta VBE with the prediction. The run on this version gave 1.394 mV with a standard error of 0.044 mV against a prediction of 1.293 mV, which agrees within three standard errors. The row `pair_offset` in `signoff/prim.toml` runs the same bench with 40 fixed-seed samples in every sign-off.
+
+The same command then runs the offset bench of wur with N samples at 0 °C and 60 °C (seed 500, on the schematic) and holds the mean and sigma of `offset_mv` to the sizing report's prediction, within three standard errors of the sample count. Every run must finish, and a stopped run fails the comparison. With N=500 at the offset issue, 500 of 500 runs finished at each temperature, and the sigma was 0.414 mV and 0.497 mV against the prediction's 0.407 mV and 0.483 mV, a worst |mean| + 3 sigma of 1.512 mV (`doc/sizing_mc.rst`).
 
 ## Matching check
 
