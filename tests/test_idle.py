@@ -8,12 +8,15 @@ from pathlib import Path
 import pytest
 
 from levelwake import LevelwakeError
-from levelwake.bench.idle import DEAD_SUPPLY_A, idle_figures, margin_mv, read_falling, read_idle
+from levelwake.bench.idle import (DEAD_SUPPLY_A, idle_figures, margin_mv, printed_figure, read_conditions,
+                                  read_falling, read_idle, table_corner)
 from levelwake.bench.vth import falling_text, read_trip
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
 IDD = 240e-9
+SLOW_COLD = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_RES": "wcs", "SIGNOFF_CAP": "wcs", "SIGNOFF_HBT": "wcs",
+             "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "0"}
 
 
 def trace(change=None, stop=4.21e-3, points=2106):
@@ -131,4 +134,53 @@ def test_idle_post_needs_signoff():
                             capture_output=True, text=True, timeout=60, cwd=ROOT)
     print(result.stderr, flush=True)
     assert result.returncode != 0
-    assert "SIGNOFF_CORNER" in result.stderr
+    assert "SIGNOFF_PROCESS" in result.stderr
+
+
+# The corner of a run from its conditions, not its name
+
+def test_locked_corner_found_from_its_conditions():
+    limits = ROOT / "signoff" / "wur.limits.toml"
+    assert table_corner(read_conditions(SLOW_COLD), limits) == "slow_cold"
+    assert table_corner(read_conditions(dict(SLOW_COLD, SIGNOFF_TEMP="60.0")), limits) == "slow_hot"
+    typical = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_HBT": "typ",
+               "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "slow_cold"}
+    assert table_corner(read_conditions(typical), limits) == "typical"
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_VDD": "1.32"}, {"SIGNOFF_TEMP": "27"}, {"SIGNOFF_PROCESS": "sf"},
+                                    {"SIGNOFF_RES": "bcs", "SIGNOFF_CAP": "bcs", "SIGNOFF_HBT": "bcs"},
+                                    {"SIGNOFF_HBT": "typ"}])
+def test_a_crossing_or_moved_corner_has_no_table_corner(change):
+    # slow_cold's name stays, as under --at, but its conditions no longer match it
+    conditions = read_conditions(dict(SLOW_COLD, SIGNOFF_CORNER="slow_cold", **change))
+    assert table_corner(conditions, ROOT / "signoff" / "wur.limits.toml") is None
+
+
+def test_missing_or_garbled_conditions_fail():
+    with pytest.raises(LevelwakeError, match="SIGNOFF_HBT is not set"):
+        read_conditions({key: value for key, value in SLOW_COLD.items() if key != "SIGNOFF_HBT"})
+    for garbled in ("1.o8", "nan", ""):
+        with pytest.raises(LevelwakeError, match="SIGNOFF_VDD"):
+            read_conditions(dict(SLOW_COLD, SIGNOFF_VDD=garbled))
+
+
+def test_garbled_or_missing_specification_fails(tmp_path):
+    conditions = read_conditions(SLOW_COLD)
+    with pytest.raises(LevelwakeError, match="missing"):
+        table_corner(conditions, tmp_path / "none.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(LevelwakeError, match="names no corner"):
+        table_corner(conditions, path)
+    path.write_text('[[corner]]\nname = "slow_cold"\nprocess = "ss"\nvdd = "low"\n')
+    with pytest.raises(LevelwakeError, match="garbled corner"):
+        table_corner(conditions, path)
+
+
+def test_falling_trip_printed_by_the_offset_post():
+    assert printed_figure("rising_mv = 3.2\nfalling_mv = 3.07600\n", "falling_mv") == pytest.approx(3.076)
+    for text, words in (("rising_mv = 3.2\n", "0 times"), ("falling_mv = 3\nfalling_mv = 3\n", "2 times"),
+                        ("falling_mv = 3.o\n", "not a number"), ("falling_mv = nan\n", "not a number")):
+        with pytest.raises(LevelwakeError, match=words):
+            printed_figure(text, "falling_mv")

@@ -1,6 +1,9 @@
 """Idle measurement of wur: toggles, supply current and margin over 32 bit times with no RF."""
 
 import csv
+import math
+import re
+import tomllib
 from pathlib import Path
 
 from levelwake import LevelwakeError
@@ -10,6 +13,9 @@ WINDOW_S = (1.01e-3, 4.21e-3)
 OFFSET_LIMIT_MV = 2.0
 NOISE_SIGMAS = 6
 FALLING_TABLE = Path("benches/wur_falling.csv")
+SPECIFICATION = Path("signoff/wur.limits.toml")
+NAMED = ("process", "res", "cap", "hbt")
+NUMBERED = ("vdd", "temp")
 
 # A third of the least supply current of a started block over the corners (150 nA at slow_cold in the
 # start-up bench); a block below it has a dead reference
@@ -63,3 +69,55 @@ def read_falling(corner, path=FALLING_TABLE):
     if corner not in found:
         raise LevelwakeError(f"{path} has no falling trip for the corner {corner!r}")
     return found[corner]
+
+
+def read_conditions(environment):
+    """The process, passives, supply and temperature of a run, from signoff's SIGNOFF_* variables."""
+    found = {}
+    for name in NAMED + NUMBERED:
+        key = f"SIGNOFF_{name.upper()}"
+        value = environment.get(key, "").strip()
+        if not value:
+            raise LevelwakeError(f"{key} is not set: run this bench from signoff")
+        if name in NUMBERED:
+            try:
+                value = float(value)
+            except ValueError:
+                raise LevelwakeError(f"{key}={value!r} is not a number") from None
+            if not math.isfinite(value):
+                raise LevelwakeError(f"{key}={value!r} is not a number")
+        found[name] = value
+    return found
+
+
+def table_corner(conditions, path=SPECIFICATION):
+    """The name of the specification's corner with exactly these conditions, or None for any other point."""
+    path = Path(path)
+    if not path.is_file():
+        raise LevelwakeError(f"the specification {path} is missing")
+    corners = tomllib.loads(path.read_text()).get("corner", [])
+    if not corners:
+        raise LevelwakeError(f"{path} names no corner")
+    for corner in corners:
+        try:
+            same = all(str(corner[name]) == conditions[name] for name in NAMED) and all(
+                math.isclose(float(corner[name]), conditions[name], rel_tol=1e-9, abs_tol=1e-9) for name in NUMBERED)
+        except (KeyError, TypeError, ValueError):
+            raise LevelwakeError(f"{path} has a garbled corner {corner!r}") from None
+        if same:
+            return corner["name"]
+    return None
+
+
+def printed_figure(text, name):
+    """A figure that a bench printed exactly once as 'name = number'."""
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise LevelwakeError(f"{name} is printed {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise LevelwakeError(f"{name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LevelwakeError(f"{name} = {values[0]!r} is not a number")
+    return value
