@@ -24,7 +24,7 @@ First review
      - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
      - serious
      - The once-off 2.4 GHz reference run at reltol = 1e-5 and 1e-6, which must differ by less than 0.1 mV.
-     - Run once, outside CI, at the typical corner (``benches/study/wur_rf_reference.sp`` with ``benches/study/wur_rf_reference.py``, results in ``benches/study/README.md``). The figure is VT ln of the driven over the replica collector current, averaged over whole 2.4 GHz periods. At 7.0 us to 7.5 us it is 7.7315 mV at reltol = 1e-5 and 7.7277 mV at 1e-6, so the tighter tolerance moves it by 0.004 mV (limit 0.1 mV, met). It lies 0.83 mV under the carrier bench's 8.557 mV, where 0.2 mV is allowed, and it was still rising by 0.03 mV/us, so it is not settled (``levelwake:miss:rf_reference``). The run used the netlist of the third gain-stage variant of finding 14 (m7 at 1.2 um, 100 fF on g), whose pair, input network, mirror and clamp are those of the block.
+     - Run once, outside CI, at the typical corner (``benches/study/wur_rf_reference.sp`` with ``benches/study/wur_rf_reference.py``, results in ``benches/study/README.md``). The figure is VT ln of the driven over the replica collector current, averaged over whole 2.4 GHz periods. At the offset issue two runs of 1,000,000 points to 20 us on the netlist of 59297b4 gave 8.0475 mV at reltol = 1e-5 and 8.0426 mV at 1e-6 in their last window (19.0 us to 19.5 us), so the tighter tolerance moves the figure by 0.005 mV (limit 0.1 mV, met). A run of 2,400,000 points at 1e-5 settled at 8.0976 mV, against the carrier bench's 8.557 mV (finding 20, ``levelwake:miss:rf_reference``).
    * - 3
      - The carrier bench cannot measure its figure from the slope of det. After the carrier changes, det falls fast enough that Isink + Cf dv/dt turns negative, and the slope that matters is smaller than the tolerance and the ripple.
      - serious
@@ -178,4 +178,4 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 20
      - The simulation carrier is judged by formula only.
      - ``benches/study/wur_rf_reference.py``; settled transients at 2.4 GHz and on the simulation carrier.
-     - Open (``levelwake:miss:rf_reference``). The settled runs are not built yet.
+     - Run once outside CI at the offset issue, and missed (``levelwake:miss:rf_reference``). The 2.4 GHz transient settles at 8.0976 mV (47.0 us to 47.5 us, reltol 1e-5, moving 0.0001 mV over 2 us), and reltol 1e-6 moved the 20 us figure by 0.005 mV. The same netlist on the simulation carrier at the pattern bench's 0.5 dB derating settles at 7.4953 mV. The carrier bench predicts 8.5572 mV and 7.9482 mV, so both carriers lie about 0.46 mV under their predictions, where 0.2 mV is allowed. The simulation carrier gives the smaller shift by 0.602 mV, so the pattern bench is conservative at this corner and its derating stays at 0.5 dB, about 0.36 dB more than the 0.140 dB at which the two carriers would agree. The figures, commands and run times are in ``benches/study/README.md`` and ``benches/study/wur_rf_reference.csv``, which ``tests/test_rf_reference.py`` reads.

@@ -1,9 +1,11 @@
-* wur at 2.4 GHz against the carrier bench's prediction, typical corner
+* wur at 2.4 GHz and on the simulation carrier against the carrier bench, typical corner
 * Is the -25 dBm detector figure of a 2.4 GHz transient within 0.2 mV of VT ln I0(A/VT) from the
-* deck's own .ac, and does reltol = 1e-6 move it by less than 0.1 mV against 1e-5?
+* deck's own .ac, and does reltol = 1e-6 move it by less than 0.1 mV against 1e-5? The same deck
+* gives the figure on the simulation carrier at the pattern bench's derated amplitude.
 * wur_rf_reference.py writes wur_probed.spice (build/wur.spice with 0 V sources at the pair's
 * collectors and bases) into each run folder, and sets reltol, the largest step, the stop time
-* and the number of points with -D tolerance=, step=, span= and points=.
+* and the number of points with -D tolerance=, step=, span= and points=. -D carrier= and
+* amplitude= (Hz and V peak, open circuit) move the source off 2.4 GHz and -25 dBm.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -41,6 +43,13 @@ end
 option reltol=$tolerance
 set filetype=binary
 
+* Move the source to another carrier and amplitude when both are given
+if $?carrier eq 0
+  set carrier=2.4e9
+else
+  alter @vrf[sin] = [ 0 $amplitude $carrier 0 0 0 ]
+end
+
 * Solve the operating point with no RF
 op
 let idd_a = -i(vdd)
@@ -54,8 +63,8 @@ let e = v(xdut.e)
 let vb = v(xdut.vb)
 wrdata reference_op.dat idd_a ic_driven ic_replica ib_driven ib_replica bd br e vb
 
-* Read the junction amplitude per volt of source at 2.4 GHz
-ac lin 1 2.4e9 2.4e9
+* Read the junction amplitude per volt of source at the carrier
+ac lin 1 $carrier $carrier
 let junction = mag(v(xdut.bd) - v(xdut.e))
 let zin = v(rf)/(-i(vrf))
 let zin_re = real(zin)
