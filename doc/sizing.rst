@@ -36,10 +36,10 @@ The offset limit is 2 mV of |mean| + 3 sigma at 0, 27 and 60 degC. The predictio
      - 13.6
      - 7:8 of 1 x W 8 um, L 4 um, with width and length
    * - Rb x base current
-     - 5.3
-     - 5.7
-     - 6.1
-     - rhigh, 16 units of 0.5 x 21.25 um a side
+     - 3.7
+     - 4.0
+     - 4.3
+     - rhigh, 8 units of 0.5 x 21.25 um a side
    * - gain stage / first-stage gain
      - 5.1
      - 5.8
@@ -47,11 +47,11 @@ The offset limit is 2 mV of |mean| + 3 sigma at 0, 27 and 60 degC. The predictio
      - M6 and its sink at cd, over gm r_out
    * - total (root sum of squares)
      - 407.2
-     - 440.9
+     - 440.8
      - 482.6
      - 
 
-- At 0 degC, |mean| + 3 sigma + the margin in hand is 1.772 mV against 2 mV: met. The largest contributor is the HBT pair.
+- At 0 degC, |mean| + 3 sigma + the margin in hand is 1.771 mV against 2 mV: met. The largest contributor is the HBT pair.
 - At 27 degC, |mean| + 3 sigma + the margin in hand is 1.873 mV against 2 mV: met. The largest contributor is the HBT pair.
 - At 60 degC, |mean| + 3 sigma + the margin in hand is 1.998 mV against 2 mV: met. The largest contributor is the HBT pair.
 
@@ -81,7 +81,7 @@ Each candidate is an array of N units a side (64, 80 or 96) with a 7:8 mirror of
      - 8,890
      - 2.401
      - 2.485
-     - 2.593
+     - 2.592
      - no
    * - 64
      - W 4 L 2
@@ -170,14 +170,14 @@ Each candidate is an array of N units a side (64, 80 or 96) with a 7:8 mirror of
    * - 80
      - W 10 L 2
      - 11,420
-     - 1.834
+     - 1.833
      - 1.929
      - 2.049
      - no
    * - 80
      - W 8 L 4
      - 11,783
-     - 1.772
+     - 1.771
      - 1.873
      - 1.998
      - yes
@@ -265,28 +265,28 @@ The block netlist is simulated at slow_hot and slow_cold from a supply ramp of 0
      - Limit (mV pp)
    * - slow_cold
      - -2.000
-     - 0.174
-     - 20.1
+     - 0.180
+     - 20.4
      - 37.5
-     - 26.2
+     - 27.9
      - 14.4
    * - slow_hot
      - -2.000
-     - 0.212
-     - 17.4
+     - 0.218
+     - 17.7
      - 37.5
-     - 50.6
+     - 55.2
      - 17.8
 
-- At slow_cold the decision delay of 20.1 us sits well inside the 75 us at which a bit is sampled.
-- AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 26.2 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 4.4 pF (cap_cmim about 54 um square) at the present cascodes and tail.
-- At slow_hot the decision delay of 17.4 us sits well inside the 75 us at which a bit is sampled.
-- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 50.6 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 6.8 pF (cap_cmim about 67 um square) at the present cascodes and tail.
+- At slow_cold the decision delay of 20.4 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 27.9 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 4.7 pF (cap_cmim about 56 um square) at the present cascodes and tail.
+- At slow_hot the decision delay of 17.7 us sits well inside the 75 us at which a bit is sampled.
+- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 55.2 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 7.4 pF (cap_cmim about 70 um square) at the present cascodes and tail.
 
 Area
 ----
 
-The primitives are built at the sizes of levelwake/blocks/wur.py and their outlines are read from the built cells (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``). MIM is counted at 1.5 fF/um2. The bias and comparator MOS devices of tests/cases/wur_reference.spice are counted by gate area times an overhead for diffusion, contacts and spacing. Note that MIM can sit over the devices.
+The primitives are built at the sizes of levelwake/blocks/wur.py and their outlines are read from the built cells (made by ``python -m levelwake.sizing wur --rst doc/sizing.rst``). The coupling capacitors Cc and Cc' are counted by the outline of their cap_pair array (guard None), and every other MIM by its plate in the block netlist build/wur.spice. The bias and comparator MOS devices of tests/cases/wur_reference.spice are counted by gate area times an overhead for diffusion, contacts and spacing. Note that MIM can sit over the devices.
 
 .. list-table::
    :header-rows: 1
@@ -301,11 +301,11 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 98.9 x 14.5 um outline
      - 1,433
    * - wur_rb
-     - 73.8 x 31.1 um outline
-     - 2,293
+     - 20.2 x 31.1 um outline
+     - 628
    * - wur_rref
-     - 73.8 x 59.1 um outline
-     - 4,359
+     - 31.1 x 59.1 um outline
+     - 1,837
    * - bias and comparator MOS
      - 537 um2 of gate x 4
      - 2,150
@@ -317,33 +317,42 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 53
    * - routing allowance
      - 25% of the devices
-     - 5,310
+     - 4,263
    * - device level, total
      - 
-     - 26,548
-   * - Cf, emitter filter
-     - 8 pF at 1.5 fF/um2
-     - 5,333
-   * - Cc, rf to bd
-     - 4 pF at 1.5 fF/um2
-     - 2,667
-   * - Cc', br to vss
-     - 4 pF at 1.5 fF/um2
-     - 2,667
-   * - collector filters, 2 x 2.4 pF
-     - 4.8 pF at 1.5 fF/um2
-     - 3,200
+     - 21,315
+   * - Cc and Cc', cap_pair
+     - 32 units of 12.9 um, 125.8 x 71.7 um outline
+     - 9,018
+   * - cf
+     - 73 x 73 um plate, 7.99 pF
+     - 5,329
+   * - cxd
+     - 25 x 64 um plate, 2.40 pF
+     - 1,600
+   * - cxr
+     - 25 x 64 um plate, 2.40 pF
+     - 1,600
+   * - cg
+     - 2 x 2 um plate, 0.01 pF
+     - 4
+   * - cgb
+     - 10 x 40 um plate, 0.60 pF
+     - 400
+   * - cout
+     - 3.7 x 3.7 um plate, 0.02 pF
+     - 14
    * - MIM, total
      - 
-     - 13,867
+     - 17,965
    * - block, MIM over the devices
      - 
-     - 26,548
+     - 21,315
    * - block, MIM beside the devices
      - 
-     - 40,415
+     - 39,280
 
-With the MIM capacitors over the devices the block needs 26,548 um2 and DOES NOT FIT in 22,500 um2. Beside the devices it would need 40,415 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
+With the MIM capacitors over the devices the block needs 21,315 um2 and fits in 22,500 um2. Beside the devices it would need 39,280 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
 
 Extrapolation
 -------------

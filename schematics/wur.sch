@@ -80,14 +80,14 @@ N 700 -780 740 -780 {}
 C {lab_pin.sym} 700 -780 0 0 {name=l16 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 620 -780 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 -780 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 540 -630 0 0 {name=cxd w=40u l=40u model=cap_cmim spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 540 -630 0 0 {name=cxd w=25u l=64u model=cap_cmim spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 N 620 -660 580 -660 {}
 N 580 -660 540 -660 {}
 C {lab_pin.sym} 580 -660 0 0 {name=l19 sig_type=std_logic lab=cxd}
 N 540 -600 540 -580 {}
 C {lab_pin.sym} 540 -580 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 860 -630 0 0 {name=cxr w=40u l=40u model=cap_cmim spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 860 -630 0 0 {name=cxr w=25u l=64u model=cap_cmim spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 N 780 -660 820 -660 {}
 N 820 -660 860 -660 {}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 2040 -330 0 1 {name=l101 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 2000 -300 0 0 {name=l102 sig_type=std_logic lab=n}
 C {lab_pin.sym} 2040 -300 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 -270 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2180 -300 0 0 {name=cgb w=20u l=20u model=cap_cmim spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2180 -300 0 0 {name=cgb w=10u l=40u model=cap_cmim spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 N 2180 -330 2180 -360 {}
 N 2180 -270 2180 -240 {}

@@ -8,6 +8,8 @@ from levelwake import LevelwakeError
 from levelwake.check.matching import check
 from levelwake.kit import layer
 from levelwake.prim import res_array
+from levelwake.prim.device import read_bar
+from levelwake.prim.res_array import column_pitch
 
 from support import edit, items, spice_devices
 
@@ -131,3 +133,84 @@ def delete_bottom_strap(layout, top):
 def test_dummy_fault(client, tmp_path, change):
     report = run_check(edit(client[1], tmp_path / "dummy.gds", change))
     assert "dummy" in items(report)
+
+
+# The least column pitch
+
+def bar_cell(path, poly=500, head=460, markers=None):
+    """A fake bar in a GDS: its poly, two Metal1 heads and marker boxes (name: (x0, x1)), in nm."""
+    import gdstk
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("bar")
+
+    def box(name, x0, y0, x1, y1):
+        number, datatype = layer(name)
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+
+    box("GatPoly", 0, -430, poly, 10430)
+    middle = poly // 2
+    for y0, y1 in ((-410, -150), (10150, 10410)):
+        box("Metal1", middle - head // 2, y0, middle + head // 2, y1)
+    for name, (x0, x1) in (markers or {}).items():
+        box(name, x0, 0, x1, 10000)
+    library.write_gds(str(path))
+    return read_bar(path, "bar")
+
+
+def test_dense_pitch_of_the_kit_bars(run_dir):
+    for model, w, pitch in (("rhigh", "0.5u", 500 + 180), ("rppd", "1u", 1000 + 180), ("rsil", "1u", 1000 + 180)):
+        cell = res_array(model=model, w=w, run_dir=run_dir)
+        print(f"{model} w={w}: pitch {cell.info['pitch_nm'][0]} nm set by {cell.info['pitch_rule']}", flush=True)
+        assert cell.info["pitch_nm"] == (pitch, 0)
+        assert cell.info["pitch_rule"] == "Gat.b"
+
+
+def test_markers_merge_between_bars(run_dir, tmp_path):
+    import klayout.db as kdb
+    cell = res_array(model="rhigh", w="0.5u", l="21.25u", run_dir=run_dir)
+    path = cell.write(tmp_path / "res_rhigh.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    columns = 8 + 2 * 2
+    poly = kdb.Region()
+    for name in ("GatPoly", "PolyRes"):
+        poly += kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name))))
+    poly = poly.merged()
+    assert poly.count() == columns
+
+    # Check that every marker layer covers all the bars as one shape
+    for name in ("SalBlock", "EXTBlock", "pSD", "nSD"):
+        region = kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name)))).merged().interacting(poly)
+        print(f"{name}: {region.count()} shape(s) over the bars after merging", flush=True)
+        assert region.count() == 1, name
+    assert poly.space_check(180).count() == 0
+    assert poly.space_check(185).count() > 0
+
+
+# Bars of 500 nm poly and 460 nm heads sit 680 nm apart by Gat.b; a SalBlock of this width leaves 680 less it
+@pytest.mark.parametrize("width, pitch, reason", [
+    (260, 680, "Gat.b"), (265, 265 + 420, "Sal.b"), (680, 680, "Gat.b"), (900, 680, "Gat.b")],
+    ids=["gap_at_rule", "gap_just_under_rule", "abutting", "overlapping"])
+def test_marker_gap(tmp_path, width, pitch, reason):
+    device = bar_cell(tmp_path / "bar.gds", markers={"SalBlock": (-200, -200 + width)})
+    found = column_pitch(device)
+    print(f"SalBlock {width} nm wide, gap {680 - width} nm: pitch {found}", flush=True)
+    assert found == (pitch, reason)
+
+
+def test_wider_head_sets_the_pitch_in_either_order(tmp_path):
+    assert column_pitch(bar_cell(tmp_path / "head.gds", poly=500, head=600)) == (600 + 180, "M1.b")
+    assert column_pitch(bar_cell(tmp_path / "poly.gds", poly=700, head=460)) == (700 + 180, "Gat.b")
+
+
+def test_bar_without_poly_fails(tmp_path):
+    import gdstk
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("bar")
+    number, datatype = layer("Metal1")
+    for y in (0, 10):
+        cell.add(gdstk.rectangle((0, y), (0.46, y + 0.26), layer=number, datatype=datatype))
+    library.write_gds(str(tmp_path / "bar.gds"))
+    with pytest.raises(LevelwakeError, match="has no GatPoly.drawing shape"):
+        column_pitch(read_bar(tmp_path / "bar.gds", "bar"))

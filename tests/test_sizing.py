@@ -693,6 +693,47 @@ def test_bad_reference(tmp_path, content, message):
         area.reference_devices(path)
 
 
+BLOCK_CAPACITORS = """.subckt wur rf out br vdd vss
+Xcc1 rf bd cap_cmim w=12.9u l=12.9u
+Xccr1 br vss cap_cmim w=12.9u l=12.9u
+Xpair cxd bd e cxr br e vss wur_pair
+Xcf e vss cap_cmim w=73u l=73u
+Xcvb vss vb vss vss sg13_lv_nmos w=10u l=10u ng=1
+.ends
+"""
+
+
+def test_block_capacitors(tmp_path):
+    path = tmp_path / "wur.spice"
+    path.write_text(BLOCK_CAPACITORS)
+    found = area.block_capacitors(path)
+    print(f"capacitors: {found}", flush=True)
+    assert found == [("Xcc1", 12.9, 12.9), ("Xccr1", 12.9, 12.9), ("Xcf", 73.0, 73.0)]
+
+
+def test_mim_rows_count_the_pair_by_its_outline():
+    pair = dataclasses.make_dataclass("Pair", ["info"])({"width_um": 125.78, "height_um": 71.7})
+    rows = area.mim_rows([("Xcc1", 12.9, 12.9), ("Xccr1", 12.9, 12.9), ("Xcf", 73.0, 73.0)], pair)
+    assert rows[0][0] == "Cc and Cc', cap_pair"
+    assert rows[0][2] == pytest.approx(125.78 * 71.7)
+    assert rows[1] == ("cf", "73 x 73 um plate, 7.99 pF", pytest.approx(5329))
+    assert len(rows) == 2
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read the block netlist"),
+    ("* nothing\n", "no .subckt wur"),
+    (BLOCK_CAPACITORS.replace("Xcc1", "Xc1").replace("Xccr1", "Xc2"), "no coupling capacitor units"),
+    (BLOCK_CAPACITORS.replace("w=73u", "w=big"), "Xcf gives no w and l in um"),
+], ids=["missing", "no_subckt", "no_coupling", "garbled_size"])
+def test_bad_block_capacitors(tmp_path, content, message):
+    path = tmp_path / "wur.spice"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(LevelwakeError, match=message):
+        area.block_capacitors(path)
+
+
 # Run the command line
 
 def test_command_line(tmp_path):

@@ -21,7 +21,7 @@ PRIMITIVES = {
                             "self_heating": False}),
     "wur_mirror": (mirror, {"model": "sg13_lv_pmos", "w": "8u", "l": "4u", "ratio": "7:8", "centroid": True,
                             "guard": "ntap"}),
-    "wur_rb": (res_array, {"model": "rhigh", "units": 32, "pattern": "ABBA" * 8, "dummies": 2, "w": "0.5u",
+    "wur_rb": (res_array, {"model": "rhigh", "units": 16, "pattern": "ABBA" * 4, "dummies": 2, "w": "0.5u",
                            "l": "21.25u"}),
     "wur_rref": (res_array, {"model": "rhigh", "units": 32, "pattern": "ABBA" * 8, "dummies": 2, "w": "0.5u",
                              "l": "49.25u"}),

@@ -3,11 +3,11 @@
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.kit import require_model, rule
+from levelwake.kit import layer, require_model, rule
 from levelwake.kit.pcell import PcellRunner
 from levelwake.prim.args import centroids, check_name, kit_length, parse_length
 from levelwake.prim.device import read_bar
-from levelwake.prim.layout import Box, Cell, Drawing, tap_ring
+from levelwake.prim.layout import Box, Cell, Drawing, snap_up, tap_ring
 
 MODELS = ("rppd", "rhigh", "rsil")
 PORTS = ("a1", "a2", "b1", "b2", "sub")
@@ -15,12 +15,52 @@ DEFAULT_W = "1u"
 DEFAULT_L = "10u"
 GUARD = "ptap"
 
-COLUMN_GAP = 1000
 GUARD_GAP = 1200
 RING_WIDTH = 500
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
 PORT_REACH = 1500
+
+
+# Marker layers of the kit's bars and the space each needs where two bars' shapes stay apart
+MARKERS = (("SalBlock", "Sal_b"), ("EXTBlock", "EXTB_b"), ("pSD", "pSD_b"), ("nSD", "pSD_b"))
+
+
+def nm(name):
+    return round(rule(name) * 1000)
+
+
+def marker_extent(device, name):
+    """Left and right edge of a layer's shapes in a device cell, or None where it has none."""
+    number, datatype = layer(name)
+    edges = [polygon.bounding_box() for polygon in device.cell.polygons
+             if (polygon.layer, polygon.datatype) == (number, datatype)]
+    if not edges:
+        return None
+    return round(min(edge[0][0] for edge in edges) * 1000), round(max(edge[1][0] for edge in edges) * 1000)
+
+
+def column_pitch(device):
+    """Least pitch of side-by-side bars, in nm, and the rule that sets it.
+
+    The conductors set it: poly to poly (Gat.b), the Metal1 heads (M1.b) and the Metal2 drops
+    (Mn.b). Where the bars' marker layers then overlap they merge into one shape and need no space.
+    A marker that would leave a gap narrower than its space rule pushes the bars apart to that rule.
+    """
+    poly = device.bbox("GatPoly")
+    head = max(strip.width for strip in device.strips)
+    via = nm("V1_a")
+    needs = [(poly.width + nm("Gat_b"), "Gat.b"), (head + nm("M1_b"), "M1.b"),
+             (TRACK_WIDTH + nm("Mn_b"), "Mn.b"), (via + nm("V1_b"), "V1.b")]
+    pitch, reason = max(needs)
+    for name, space in MARKERS:
+        extent = marker_extent(device, name)
+        if extent is None:
+            continue
+        width = extent[1] - extent[0]
+        if 0 < pitch - width < nm(space):
+            pitch, reason = width + nm(space), space.replace("_", ".")
+    return snap_up(pitch), reason
 
 
 def check_arguments(model, units, pattern, dummies, w, l):
@@ -76,7 +116,8 @@ def res_array(model="rppd", units=8, pattern="ABBAABBA", dummies=2, w=DEFAULT_W,
 
     Each unit is one straight bar of the kit's PCell (no bends), w wide and l long, and the
     units of a group are joined in series in the order of the pattern. The defaults, 1 um by
-    10 um, are drawn by the kit for rppd, rhigh and rsil alike.
+    10 um, are drawn by the kit for rppd, rhigh and rsil alike. The bars stand at the least pitch
+    that the kit's rules allow, so that their blocking and implant layers merge between them.
     """
     check_arguments(model, units, pattern, dummies, w, l)
     check_name(name)
@@ -97,7 +138,7 @@ def _draw(drawing, device, pattern, dummies):
     bottom_head, top_head = device.strips
     half = TRACK_WIDTH // 2
     extent = device.extent
-    pitch = extent.width + COLUMN_GAP
+    pitch, reason = column_pitch(device)
     columns = "D" * dummies + pattern + "D" * dummies
 
     # Link tracks on Metal3 above and below the bars, port tracks on Metal4 below them
@@ -161,7 +202,7 @@ def _draw(drawing, device, pattern, dummies):
     drawing.label("Metal1", "sub", Box(ring_outer.x0 + 1000, ring_outer.y0, ring_outer.x1 - 1000,
                                        ring_outer.y0 + RING_WIDTH))
     return {"units": {letter: pattern.count(letter) for letter in "AB"} | {"D": 2 * dummies},
-            "pitch_nm": (pitch, 0),
+            "pitch_nm": (pitch, 0), "pitch_rule": reason,
             "width_um": (ring_outer.x1 - ring_outer.x0 + 2 * PORT_REACH) / 1000,
             "height_um": (ring_outer.y1 - ring_outer.y0 + 400) / 1000}
 

@@ -148,7 +148,8 @@ def wur(args):
         # Build the block's primitives at the frozen sizes for the area table
         cells = area.build_block(folder / "prim")
         pitch = cells["wur_pair"].info["pitch_nm"]
-        table = area.area_table(cells, (pitch[0] / 1000, pitch[1] / 1000))
+        mim = area.mim_rows(area.block_capacitors(args.block), area.build_cap_pair(folder / "prim"))
+        table = area.area_table(cells, (pitch[0] / 1000, pitch[1] / 1000), mim)
 
         results = transients.result()
     finally:

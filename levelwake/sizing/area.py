@@ -14,8 +14,7 @@ MIM_F_PER_UM2 = 1.5e-15
 MOS_OVERHEAD = 4.0
 ROUTING = 0.25
 BLOCK_SIDE_UM = 150.0
-CAPACITORS_PF = (("Cf, emitter filter", 8.0), ("Cc, rf to bd", 4.0), ("Cc', br to vss", 4.0),
-                 ("collector filters, 2 x 2.4 pF", 4.8))
+COUPLING = re.compile(r"xccr?\d+", re.IGNORECASE)
 
 
 def pair_pattern(units):
@@ -78,7 +77,43 @@ def reference_devices(path=REFERENCE):
     return mos, resistors, hbts
 
 
-def area_table(cells, hbt_pitch_um, reference=REFERENCE):
+def block_capacitors(path):
+    """Name, w and l in um of each cap_cmim in the .subckt wur of the block netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LevelwakeError(f"cannot read the block netlist {path}: {error}") from None
+    body = re.search(r"^\.subckt\s+wur\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise LevelwakeError(f"{path} holds no .subckt wur")
+    found = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
+            continue
+        values = dict(re.findall(r"(\w+)=([\d.]+)u\b", line))
+        if "w" not in values or "l" not in values:
+            raise LevelwakeError(f"{path}: {fields[0]} gives no w and l in um")
+        found.append((fields[0], float(values["w"]), float(values["l"])))
+    if not any(COUPLING.fullmatch(name) for name, _, _ in found):
+        raise LevelwakeError(f"{path} holds no coupling capacitor units (Xcc, Xccr)")
+    return found
+
+
+def mim_rows(capacitors, pair_cell):
+    """The coupling units by the outline of their array, every other MIM by its plate."""
+    coupling = [(name, w, l) for name, w, l in capacitors if COUPLING.fullmatch(name)]
+    width, height = pair_cell.info["width_um"], pair_cell.info["height_um"]
+    rows = [("Cc and Cc', cap_pair", f"{len(coupling)} units of {coupling[0][1]:g} um, {width:.1f} x {height:.1f} "
+             "um outline", width * height)]
+    for name, w, l in capacitors:
+        if not COUPLING.fullmatch(name):
+            rows.append((name[1:] if name[0] in "xX" else name,
+                         f"{w:g} x {l:g} um plate, {w * l * MIM_F_PER_UM2 * 1e12:.2f} pF", w * l))
+    return rows
+
+
+def area_table(cells, hbt_pitch_um, mim, reference=REFERENCE):
     """Rows of the area table and the totals, from the built cells' outlines."""
     rows = []
     for name, cell in cells.items():
@@ -92,8 +127,7 @@ def area_table(cells, hbt_pitch_um, reference=REFERENCE):
     devices = sum(row[2] for row in rows)
     rows.append(("routing allowance", f"{ROUTING:.0%} of the devices", devices * ROUTING))
     devices *= 1 + ROUTING
-    mim_rows = [(name, f"{value:g} pF at {MIM_F_PER_UM2 * 1e15:g} fF/um2", value * 1e-12 / MIM_F_PER_UM2)
-                for name, value in CAPACITORS_PF]
+    mim_rows = list(mim)
     mim = sum(row[2] for row in mim_rows)
     widest = max(max(cell.info["width_um"], cell.info["height_um"]) for cell in cells.values())
     return {"rows": rows, "mim_rows": mim_rows, "devices_um2": devices, "mim_um2": mim,
@@ -106,3 +140,9 @@ def build_block(folder):
     from levelwake.blocks.wur import build_primitives
     folder = Path(folder)
     return build_primitives(folder / "gds", run_root=folder / "run")
+
+
+def build_cap_pair(folder):
+    """Build the coupling capacitors' array as the block places it, over the devices."""
+    from levelwake.demos import DEMOS
+    return DEMOS["cap_pair"](name="cap_pair", run_dir=Path(folder) / "run" / "cap_pair")

@@ -21,11 +21,11 @@ class Operating:
     """Currents and values of the detector that the offset depends on."""
     tail_a: float = 160e-9
     reference_a: float = 20e-9
-    base_resistor_ohm: float = 1.0e6
+    base_resistor_ohm: float = 0.5e6
     base_resistor_model: str = "rhigh"
     base_resistor_w_um: float = 0.5
     base_resistor_l_um: float = 21.25
-    base_resistor_units: int = 16
+    base_resistor_units: int = 8
     gain_width_um: float = 4.0
     gain_length_um: float = 1.0
     sink_width_um: float = 0.15

@@ -1,7 +1,7 @@
 """Text and reStructuredText of the sizing report."""
 
 from levelwake.sizing.offset import budget_met, largest, total
-from levelwake.sizing.transient import FORCED_V, SAMPLE_S
+from levelwake.sizing.transient import BLOCK, FORCED_V, SAMPLE_S
 
 NOTE = ("The npn13G2 units run at {low:.2f} V to {high:.2f} V of VBE between 0.2 nA and 40 nA a unit over the "
         "corners, below the 0.65 V to 0.96 V for which the kit states its model. The mismatch, the current gain and "
@@ -235,9 +235,10 @@ def rst(context):
     lines += [f"- {line}" for line in transient_verdicts(context)] + [""]
     lines += ["Area", "----", "",
               f"The primitives are built at the sizes of levelwake/blocks/wur.py and their outlines are read from the "
-              f"built cells {made}. MIM is counted at 1.5 fF/um2. The bias and comparator MOS devices of "
-              f"tests/cases/wur_reference.spice are counted by gate area times an overhead for diffusion, contacts "
-              f"and spacing. Note that MIM can sit over the devices.", ""]
+              f"built cells {made}. The coupling capacitors Cc and Cc' are counted by the outline of their "
+              f"cap_pair array (guard None), and every other MIM by its plate in the block netlist {BLOCK}. The "
+              f"bias and comparator MOS devices of tests/cases/wur_reference.spice are counted by gate area times "
+              f"an overhead for diffusion, contacts and spacing. Note that MIM can sit over the devices.", ""]
     lines += _table(["Item", "Basis", "Area (um2)"], area_rows(context["table"])) + [""]
     lines += [area_verdict(context["table"]), ""]
     lines += ["Extrapolation", "-------------", "", context["note"], ""]

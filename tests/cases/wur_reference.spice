@@ -7,8 +7,8 @@ xpair cxd bd e cxr br e vss wur_pair
 xmcd cd vcas cxd vss sg13_lv_nmos w=2u l=1u ng=1
 xmcr cr vcas cxr vss sg13_lv_nmos w=2u l=1u ng=1
 * collector filter capacitors
-xcxd cxd vss cap_cmim w=40u l=40u
-xcxr cxr vss cap_cmim w=40u l=40u
+xcxd cxd vss cap_cmim w=25u l=64u
+xcxr cxr vss cap_cmim w=25u l=64u
 * PMOS mirror 7:8, diode on cr, output on cd
 xmirror cr cd cr vdd vdd wur_mirror
 * tail: eight units mirrored from the reference
@@ -105,7 +105,7 @@ xmi2p out gb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xmi2n out gb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmgf1 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
 xmgf2 sf n vss vss sg13_lv_nmos w=2u l=8u ng=1
-xcgb gb vss cap_cmim w=20u l=20u
+xcgb gb vss cap_cmim w=10u l=40u
 * about 20 fF of MIM on out: with it the offset bench at a 5 us step stopped 1 of 240 scratch runs,
 * against 2 without it (doc/design_review.rst, finding 14)
 xcout out vss cap_cmim w=3.7u l=3.7u
