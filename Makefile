@@ -9,9 +9,9 @@ SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts check signoff wur signoff-wur vth compare sizing mc drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff wur signoff-wur layout-wur vth compare sizing mc drc lvs pex lock clean
 
-all: signoff signoff-wur compare sizing
+all: signoff layout-wur signoff-wur compare sizing
 
 # Install the package and its test tools into a local environment
 $(VENV)/.installed: pyproject.toml
@@ -40,9 +40,19 @@ build/wur.spice: $(VENV)/.installed $(SOURCES) $(wildcard schematics/*.sch schem
 
 wur: build/wur.spice
 
-# The block against its specification, schematic only until the layout exists
+# Block layout; levelwake.build writes the block's netlist beside it as build/wur.spice, as above
+build/wur.gds: $(VENV)/.installed $(SOURCES) $(wildcard schematics/*.sch schematics/*.sym) schematics/xschemrc
+	$(PY) -m levelwake.build wur --out $@ --run-dir build/run/wur
+
+# The block against its specification, on the schematic until signoff/wur.toml takes the layout for every row
 signoff-wur: build/wur.spice
 	signoff run signoff/wur.toml
+
+# The block's layout: the pair's matching inside the block, then DRC, LVS and extraction by signoff.
+# It runs before signoff-wur in all, because each signoff run of wur empties build/signoff/wur.
+layout-wur: build/wur.gds
+	$(PY) -m levelwake.check build/wur.gds --cell wur_pair --dummies 1 --guard ptap
+	signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex
 
 # Nominal trips of the offset bench; rewrites benches/wur_vth.csv and benches/wur_falling.csv
 vth: build/wur.spice

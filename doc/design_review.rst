@@ -132,7 +132,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 12
      - The first block does not fit in 150 um by 150 um, because its MOS pairs need 12,288 um2 of gate beside a 96-unit array.
      - The area table of ``python -m levelwake.sizing wur``, from the real outlines of the primitives; spec rows ``core_width`` and ``core_height``.
-     - The sizing picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um, and predicts 1.772 mV, 1.873 mV and 1.998 mV of |mean| + 3 sigma + 0.4 mV in hand at 0, 27 and 60 °C. At the layout issue res_array was made dense (its bars stand at the least pitch of the kit's rules, Gat.b for rhigh) and Rb was halved to 8 units of 0.5 um by 21.25 um a side. wur_rb fell from 2,293 um2 to 628 um2 and wur_rref from 4,359 um2 to 1,837 um2, and the area table of ``doc/sizing.rst`` gives 21,315 um2 with the MIM over the devices, under 22,500 um2, with the same 25 % routing allowance. With Rb halved, ``make signoff-wur`` on the schematic met every binding row: the least carrier ratio rose from 1.049 to 1.057, the input noise fell by about 17 %, the idle margin rose from 0.598 mV to 0.610 mV, and the least signal margin fell from 0.665 mV to 0.249 mV at slow_hot, most of it a kick of out's rising edge in the margin window (``levelwake:miss:margin_window``). Four units a side gave 24 errors at fast_hot in the -2 mV decoding, because Rb then loads the input network at the 1 MHz simulation carrier. ``core_width`` and ``core_height`` stay open until the layout passes DRC and LVS.
+     - The sizing picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um, and predicts 1.772 mV, 1.873 mV and 1.998 mV of |mean| + 3 sigma + 0.4 mV in hand at 0, 27 and 60 °C. At the layout issue res_array was made dense (its bars stand at the least pitch of the kit's rules, Gat.b for rhigh) and Rb was halved to 8 units of 0.5 um by 21.25 um a side. wur_rb fell from 2,293 um2 to 628 um2 and wur_rref from 4,359 um2 to 1,837 um2, and the area table of ``doc/sizing.rst`` gives 21,315 um2 with the MIM over the devices, under 22,500 um2, with the same 25 % routing allowance. With Rb halved, ``make signoff-wur`` on the schematic met every binding row: the least carrier ratio rose from 1.049 to 1.057, the input noise fell by about 17 %, the idle margin rose from 0.598 mV to 0.610 mV, and the least signal margin fell from 0.665 mV to 0.249 mV at slow_hot, most of it a kick of out's rising edge in the margin window (``levelwake:miss:margin_window``). Four units a side gave 24 errors at fast_hot in the -2 mV decoding, because Rb then loads the input network at the 1 MHz simulation carrier. The reference resistors were then folded into 20 units of 39.4 um a side (the same drawn length, 36.5 um by 49.2 um), and the core cell's long devices turned on end (56.9 um by 45.5 um), so that every part fits the strip above the pair. ``python -m levelwake.build wur --out build/wur.gds`` builds the block in 150 um by 150 um, and ``make layout-wur`` passes the matching check on its ``wur_pair`` cell and signoff's DRC, LVS and extraction (``signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex``), all at the layout issue. ``core_width`` and ``core_height`` stay open, because ``signoff/wur.toml`` judges its rows on the schematic until the benches are short enough on the extracted netlist (``wur:spec:core_width``).
    * - 13
      - The first stage is too slow to decide at the offset margin.
      - The decision delay in the sizing report at slow_hot and slow_cold with 2 mV forced against the signal; ``pattern_errors`` with the +2 mV and -2 mV decodings.

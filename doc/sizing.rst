@@ -275,13 +275,13 @@ The block netlist is simulated at slow_hot and slow_cold from a supply ramp of 0
      - 0.218
      - 17.7
      - 37.5
-     - 55.2
+     - 55.1
      - 17.8
 
 - At slow_cold the decision delay of 20.4 us sits well inside the 75 us at which a bit is sampled.
 - AT SLOW_COLD THE CARRIER RIPPLE AT CD OF 27.9 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 29 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 4.7 pF (cap_cmim about 56 um square) at the present cascodes and tail.
 - At slow_hot the decision delay of 17.7 us sits well inside the 75 us at which a bit is sampled.
-- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 55.2 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 7.4 pF (cap_cmim about 70 um square) at the present cascodes and tail.
+- AT SLOW_HOT THE CARRIER RIPPLE AT CD OF 55.1 MV PEAK TO PEAK IS NOT WELL BELOW n VT = 36 mV. The ripple falls in proportion to the collector filter capacitance, so each filter capacitor must grow from 2.4 pF to 7.4 pF (cap_cmim about 70 um square) at the present cascodes and tail.
 
 Area
 ----
@@ -304,8 +304,8 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 20.2 x 31.1 um outline
      - 628
    * - wur_rref
-     - 31.1 x 59.1 um outline
-     - 1,837
+     - 36.5 x 49.2 um outline
+     - 1,798
    * - bias and comparator MOS
      - 537 um2 of gate x 4
      - 2,150
@@ -317,10 +317,10 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 53
    * - routing allowance
      - 25% of the devices
-     - 4,263
+     - 4,253
    * - device level, total
      - 
-     - 21,315
+     - 21,266
    * - Cc and Cc', cap_pair
      - 32 units of 12.9 um, 125.8 x 71.7 um outline
      - 9,018
@@ -347,12 +347,12 @@ The primitives are built at the sizes of levelwake/blocks/wur.py and their outli
      - 17,965
    * - block, MIM over the devices
      - 
-     - 21,315
+     - 21,266
    * - block, MIM beside the devices
      - 
-     - 39,280
+     - 39,232
 
-With the MIM capacitors over the devices the block needs 21,315 um2 and fits in 22,500 um2. Beside the devices it would need 39,280 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
+With the MIM capacitors over the devices the block needs 21,266 um2 and fits in 22,500 um2. Beside the devices it would need 39,232 um2 and does not fit. The longest side of any primitive is 133.9 um, which fits in 150 um.
 
 Extrapolation
 -------------

@@ -27,4 +27,11 @@ def _demo(request):
     return lambda **extra: PRIMITIVES[request["primitive"]](**arguments, **extra)
 
 
+def _block(**extra):
+    # Imported here because the block reads REQUESTS for its coupling capacitors
+    from levelwake.blocks.wur_layout import build_wur
+    return build_wur(**extra)
+
+
 DEMOS = {name: _demo(request) for name, request in REQUESTS.items()}
+DEMOS["wur"] = _block

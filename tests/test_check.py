@@ -414,3 +414,37 @@ def test_command_garbled_request(caps, tmp_path, monkeypatch, capsys):
     assert command.main([str(path)]) == 1
     error = capsys.readouterr().err
     assert "guard must be 'ptap', 'ntap' or None (no ring asked for), not 'ptapp'" in error
+
+
+# An array inside a block is checked by its cell name
+
+def wrapped(path, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    array = layout.top_cells()[0]
+    block = layout.create_cell("block")
+    block.insert(kdb.CellInstArray(array.cell_index(), kdb.Trans(kdb.Point(50000, 20000))))
+    out = tmp_path / "block.gds"
+    layout.write(str(out))
+    return out, array.name
+
+
+def test_array_inside_a_block(abba, tmp_path):
+    path, name = wrapped(abba, tmp_path)
+    report = check(path, 1, "ptap", cell=name)
+    print("\n".join(report.lines), flush=True)
+    assert not report.misses
+    assert command.main([str(path), "--dummies", "1", "--guard", "ptap", "--cell", name]) == 0
+
+
+def test_block_without_the_cell_fails(abba, tmp_path):
+    path, _ = wrapped(abba, tmp_path)
+    with pytest.raises(LevelwakeError, match="holds no cell nokit_pair"):
+        check(path, 1, "ptap", cell="nokit_pair")
+    assert command.main([str(path), "--dummies", "1", "--guard", "ptap", "--cell", "nokit_pair"]) == 1
+
+
+def test_block_top_cell_is_not_the_array(abba, tmp_path):
+    path, _ = wrapped(abba, tmp_path)
+    with pytest.raises(LevelwakeError):
+        check(path, 1, "ptap")

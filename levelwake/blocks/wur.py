@@ -23,8 +23,8 @@ PRIMITIVES = {
                             "guard": "ntap"}),
     "wur_rb": (res_array, {"model": "rhigh", "units": 16, "pattern": "ABBA" * 4, "dummies": 2, "w": "0.5u",
                            "l": "21.25u"}),
-    "wur_rref": (res_array, {"model": "rhigh", "units": 32, "pattern": "ABBA" * 8, "dummies": 2, "w": "0.5u",
-                             "l": "49.25u"}),
+    "wur_rref": (res_array, {"model": "rhigh", "units": 40, "pattern": "ABBA" * 10, "dummies": 2, "w": "0.5u",
+                             "l": "39.4u"}),
 }
 
 SCHEMATIC = Path("schematics/wur.sch")

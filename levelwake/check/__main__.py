@@ -26,6 +26,7 @@ def main(argv=None):
     parser.add_argument("--dummies", type=int, help="dummies requested at each row end (default: the demo call's)")
     parser.add_argument("--guard", choices=list(GUARDS),
                         help="guard ring requested, none for no ring (default: the demo call's)")
+    parser.add_argument("--cell", help="check this cell of each GDS, an array placed in a block, instead of its top cell")
     args = parser.parse_args(argv)
 
     failed = 0
@@ -42,7 +43,7 @@ def main(argv=None):
             failed += 1
             continue
         try:
-            report = check(path, dummies, request["guard"])
+            report = check(path, dummies, request["guard"], args.cell)
         except LevelwakeError as error:
             print(f"levelwake.check: {path}: {error}", file=sys.stderr)
             failed += 1

@@ -39,7 +39,7 @@ class Report:
         self.say(f"MISS {item}: {text}")
 
 
-def _load(path):
+def _load(path, cell=None):
     path = Path(path)
     if not path.is_file():
         raise LevelwakeError(f"{path} does not exist")
@@ -50,6 +50,13 @@ def _load(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise LevelwakeError(f"cannot read {path} as GDS: {str(error).splitlines()[0]}") from None
+
+    # An array placed in a block is checked as its own cell, with the labels of that cell
+    if cell is not None:
+        found = layout.cell(cell) if layout.has_cell(cell) else None
+        if found is None:
+            raise LevelwakeError(f"{path} holds no cell {cell}")
+        return layout, found
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LevelwakeError(f"{path} has {len(tops)} top cells, not one")
@@ -415,16 +422,17 @@ def check_no_diffusion(report, geometry, kind):
         report.say("ring: none asked for, and no Activ, pSD or nSD in the array")
 
 
-def check(path, dummies, guard="ptap"):
+def check(path, dummies, guard="ptap", cell=None):
     """Run the matching check on one GDS; returns the report, whose misses are empty on a pass.
 
     guard is the ring that the call asked for: "ptap", "ntap", or None for an array drawn with no ring.
+    cell names the array's cell where the GDS holds it inside a block.
     """
     if guard is not None and not (isinstance(guard, str) and guard in GUARDS):
         raise LevelwakeError(f"guard must be 'ptap', 'ntap' or None (no ring asked for), not {guard!r}")
     report = Report()
-    layout, top = _load(path)
-    report.say(f"levelwake.check: {path} (top cell {top.name})")
+    layout, top = _load(path, cell)
+    report.say(f"levelwake.check: {path} ({'cell' if cell else 'top cell'} {top.name})")
     geometry = Geometry(layout, top)
     report.say("ports: " + " ".join(sorted(geometry.ports)))
     step = rule("grid")

@@ -2,7 +2,7 @@
 
 levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. All four are built: the npn13G2 pair `hbt_pair`, the MOS current mirror `mirror`, the MIM capacitor array `cap_array` and the poly resistor array `res_array`.
 
-The library is proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven and replica detectors are matched npn13G2 arrays that share one emitter, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block exists as a schematic with its offset bench. Its layout and its other benches are not built yet.
+The library is proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven and replica detectors are matched npn13G2 arrays that share one emitter, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block exists as a schematic with its benches and as a layout of 150 um by 150 um that passes DRC and LVS. Its rows are still judged on the schematic, because the benches have not yet been run on the extracted netlist.
 
 ## What the machine needs
 
@@ -47,9 +47,10 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, builds `build/wur.spice` and runs `signoff run signoff/wur.toml`, then `make compare` and `make sizing`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, runs `make layout-wur`, builds `build/wur.spice` and runs `signoff run signoff/wur.toml`, then `make compare` and `make sizing`. |
 | `make wur` | Builds the block's primitives into `build/wur/` and netlists `schematics/wur.sch` with xschem into `build/wur.spice`. |
 | `make signoff-wur` | Runs `signoff run signoff/wur.toml` on the schematic. |
+| `make layout-wur` | Builds the block's layout `build/wur.gds`, runs the matching check on its `wur_pair` cell and runs `signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex`. |
 | `make vth` | Runs the offset bench nominally at every corner at 0, 27 and 60 degC, and rewrites `benches/wur_vth.csv` (the typical corner's rising trips) and `benches/wur_falling.csv` (each corner's falling trip at its own temperature). |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off, then `make compare` and `make sizing`. |
@@ -62,8 +63,9 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 | `make lock` | Runs `signoff lock`. |
 | `make clean` | Removes `build/`. The environment in `.venv` is kept. |
 | `python -m levelwake.build hbt_abba --out build/prim/hbt_abba.gds` | Builds one demo cell and writes its subcircuit beside it (`build/prim/hbt_abba.spice`). |
+| `python -m levelwake.build wur --out build/wur.gds` | Builds the block's layout and writes its schematic netlist beside it (`build/wur.spice`). |
 
-`make drc`, `make lvs` and `make pex` act on the primitives only, because the block has no layout yet. Run the build command from the repository root with the environment's Python (`.venv/bin/python`, or `python` after `source .venv/bin/activate`). It makes the device cells in `build/run/CELL/` unless you give another folder with `--run-dir`.
+`make drc`, `make lvs` and `make pex` act on the primitives only. `make layout-wur` runs the same groups on the block. Run the build command from the repository root with the environment's Python (`.venv/bin/python`, or `python` after `source .venv/bin/activate`). It makes the device cells in `build/run/CELL/` unless you give another folder with `--run-dir`.
 
 ## Using hbt_pair
 
@@ -225,7 +227,7 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 ## The detector block wur
 
-The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd against a sink from n, and two inverters, drive out. The gain stage's output g carries a 2 um by 2 um MIM, because with device capacitance alone its edge fell inside one 20 us time step and ngspice stopped in some mismatch samples (`benches/study/wur_pair_stop.py`); the offset bench now also holds the step to 2.5 us and the start-up bench to 5 us. The first inverter pulls gb down only through a limiter of two units from n into a 20 um by 20 um MIM, and up at once: g must stay high for about 5.5 us (fast_hot) to 13 us (slow_cold) before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point), so the chatter of g on the simulation carrier's ripple at rising edges does not reach out, and a falling edge is not delayed. This is a pulse filter and not hysteresis: no hysteresis loop has been found that ngspice survives (`levelwake:miss:hysteresis_stop`). A 20 fF MIM loads out. A long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through 1 Mohm of rhigh each (`res_array`). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier. Its start-up PMOS injects into the reference node n while the reference is dead, because then the off current of a leaker NMOS (W 1 um, L 1 um, gate on vss) exceeds that of the mirror device that pulls the start-up gate su up once the reference runs; an NMOS capacitor on su keeps it low while the supply ramps.
+The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd against a sink from n, and two inverters, drive out. The gain stage's output g carries a 2 um by 2 um MIM, because with device capacitance alone its edge fell inside one 20 us time step and ngspice stopped in some mismatch samples (`benches/study/wur_pair_stop.py`); the offset bench now also holds the step to 2.5 us and the start-up bench to 5 us. The first inverter pulls gb down only through a limiter of two units from n into a 20 um by 20 um MIM, and up at once: g must stay high for about 5.5 us (fast_hot) to 13 us (slow_cold) before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point), so the chatter of g on the simulation carrier's ripple at rising edges does not reach out, and a falling edge is not delayed. This is a pulse filter and not hysteresis: no hysteresis loop has been found that ngspice survives (`levelwake:miss:hysteresis_stop`). A 20 fF MIM loads out. A long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through about 0.55 Mohm of rhigh each (`res_array`, 8 units a side). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier. Its start-up PMOS injects into the reference node n while the reference is dead, because then the off current of a leaker NMOS (W 1 um, L 1 um, gate on vss) exceeds that of the mirror device that pulls the start-up gate su up once the reference runs; an NMOS capacitor on su keeps it low while the supply ramps.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -236,6 +238,24 @@ The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 
 | `vss` | ground | ground and substrate |
 
 The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of the block at their sizes (`levelwake/blocks/wur.py`) and netlists the schematic with xschem, and the two together are `build/wur.spice`. `tests/cases/wur_reference.spice` lists the expected devices, and `tests/test_schematic.py` holds the netlist to it.
+
+### Layout
+
+`python -m levelwake.build wur --out build/wur.gds` (`levelwake/blocks/wur_layout.py`) builds the block in 150 um by 150 um. The HBT pair runs along the bottom with Cf and the two collector filters over it as MIM on one Metal5 sheet at vss. Above it, Cc and Cc' (a `cap_array` of 16 and 16 units with no ring, as the demo `cap_pair`) cover a strip that holds the small-device core cell, the reference resistors, Rb and the 7:8 mirror, so the RF coupling capacitor's plates lie nowhere over the replica's tracks. The core cell (`levelwake/blocks/wur_core.py`) holds every MOS device of the schematic, the cascode-bias resistors and the vb diode, with the long devices turned on end, and brings its 13 outside nets to Metal3 pads on its left edge. Top-level nets run on Metal3 lanes up the left margin and on Metal4 under the MIMs. The ports rf, out, br, vdd and vss are labelled on metal at the edge, and bd, br, e, cd and cr in the top cell.
+
+| Part | Origin (um) | Outline (um) |
+|---|---|---|
+| wur_pair | 8.05, 0 | 133.9 x 77.3 |
+| Cf | 37.9, 1.72 | 74.2 x 74.2 |
+| cxd, cxr | 10.55 and 113.25, 1.72 | 26.2 x 65.2 |
+| wur_cc (Cc, Cc') | 12.11, 78.3 | 125.78 x 71.7 |
+| wur_core | 13.7, 78.3 | 56.87 x 45.465 |
+| wur_rref | 72.2, 81.3 | 36.54 x 49.22 |
+| wur_rb | 110.7, 85.3 | 20.22 x 31.07 |
+| wur_mirror | 13.2, 134.3 | 98.88 x 14.49 |
+| cgb, cg, cout | 0.5, 79.6 to 130.6 | 11.2 x 41.2 and smaller |
+
+The table is from the build of the layout issue. `make layout-wur` runs the matching check on the block's `wur_pair` cell (`--cell wur_pair`), which finds both centroids and the closed p+ ring, and then signoff's DRC, LVS and extraction on the block. All passed at the layout issue. `signoff/wur.toml` takes the layout through its variable `block_layout` for those groups alone, and its rows stay on the schematic: on the extracted netlist of an earlier stand-in of this layout one pattern decoding took 7 to 8 min against about 2 min on the schematic, so the benches would run past their time limits (`signoff/pending`).
 
 `benches/wur_offset.sp` starts the block from a 10 us supply ramp, then a servo at br holds v(bd) - v(br) on a sweep from VT ln(8/7) - 3 mV to VT ln(8/7) + 3 mV and back, so every forced value is the probed difference. Its post script prints `rising_mv`, `falling_mv`, `force_error_mv` and `offset_mv`, the rising trip less the nominal VTH(T) from `benches/wur_vth.csv`. `make vth` rewrites that table. The `offset` row holds the schematic to ±2 mV of |mean| + 3 sigma over 40 fixed-seed samples at 0 and 60 degC. Every npn13G2 of the block (the 180 units of `wur_pair`, through `hbt_pair(..., self_heating=False)`, and the vb diode xqb) is netlisted with selft=0, without the model's self-heating, because a thermal node went to NaN in a few of the 80 offset runs at 0 degC, which then stopped on a step too small. The warmest of them, xqb at 40 nA and 0.7 V, dissipates 28 nW, which with the model's thermal resistance of about 11 K/mW heats it by 0.3 mK.
 
