@@ -9,8 +9,9 @@
 * A last run holds the reference in its zero-current state at full supply (n at 0 V and p at
 * vdd, through 1 mS each) and prints dc_inject_ua, the current that the start-up path drives
 * into n there: the path's action at DC, with no help from a ramp.
-* Backward Euler and a 0.1 us first step, as in the offset bench, and a 5 us step bound: at 20 us
-* two runs stopped at fast_hot at 21.5 us, 11.5 us after the 10 us ramp (doc/design_review.rst,
+* Backward Euler and a 0.1 us first step, as in the offset bench, and a 2.5 us step bound: at 20 us
+* two runs stopped at fast_hot at 21.5 us, 11.5 us after the 10 us ramp, and at 5 us the same two
+* stopped at 20.5 us once the reference resistors were folded for the layout (doc/design_review.rst,
 * finding 17).
 .param tr=10u td=1 ik=0 hold=0
 vdd vdd 0 pwl(0 0 {tr} {vdd} {td} {vdd} {td+1u} 0 {td+11u} 0 {td+21u} {vdd})
@@ -28,33 +29,33 @@ stop after 200000
 * the run that is made to start
 alterparam ik=1u
 reset
-tran 0.1u 3.01m 0 5u
+tran 0.1u 3.01m 0 2.5u
 let idd = -i(vdd)
 wrdata startup_kick.dat v(out) v(xdut.bd) v(br) idd v(vdd) v(xdut.rs)
 * the 10 us ramp
 alterparam ik=0
 reset
-tran 0.1u 3.01m 0 5u
+tran 0.1u 3.01m 0 2.5u
 let idd = -i(vdd)
 wrdata startup_ramp10.dat v(out) v(xdut.bd) v(br) idd v(vdd) v(xdut.rs)
 * the 100 ms ramp
 alterparam tr=100m
 reset
-tran 0.1u 103m 0 5u
+tran 0.1u 103m 0 2.5u
 let idd = -i(vdd)
 wrdata startup_ramp100m.dat v(out) v(xdut.bd) v(br) idd v(vdd) v(xdut.rs)
 * the dip: settled at 2 ms, vdd to 0 V in 1 us, 10 us at 0 V, back up in 10 us
 alterparam tr=10u
 alterparam td=2m
 reset
-tran 0.1u 5.021m 0 5u
+tran 0.1u 5.021m 0 2.5u
 let idd = -i(vdd)
 wrdata startup_dip.dat v(out) v(xdut.bd) v(br) idd v(vdd) v(xdut.rs)
 * the zero-current state held at full supply
 alterparam td=1
 alterparam hold=1
 reset
-tran 0.1u 200u 0 5u
+tran 0.1u 200u 0 2.5u
 meas tran held_n_v find v(xdut.n) at=190u
 let dc_inject_ua = 1000*held_n_v
 echo "dc_inject_ua = $&dc_inject_ua"

@@ -166,7 +166,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 17
      - The pair stops ngspice in 5 of 240 held-out offset runs.
      - ``signoff sim signoff/wur.toml offset --samples 120 --seed 231223 --corner typical --at temp=0,60 --schematic``, run outside CI; ``benches/study/wur_pair_stop.py`` with ``tests/test_pair_stop.py`` in CI.
-     - Mended on the schematic for the offset bench: three seeds that CI does not use finish 720 of 720 runs at its 2.5 us step (see the end of this row). The step was chosen on three stopped decks of the first two seeds; the third, 20261224, had not been used. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. At the stop issue's second session the OSDI load code and the transient loop of ngspice were read in the imr/ngspice mirror of the search index (src/osdi/osdiload.c, src/spicelib/analysis/dctran.c; a version not pinned to ngspice-45): an OSDI device is evaluated at prev_solve, which is CKTrhsOld, while built-in devices predict from their state vectors after a rejected step, and the rejection cuts the step by 8 without restoring the vector. That fits the retries starting from NaN, but the installed ngspice-45 source was not read. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 decks of seed 231223 at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the command above finished 240 of 240 runs at the 20 us step. The mend was chosen on the decks of that seed, so that run does not test it blind. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst |mean| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend. The same command with seed 20261223, not used before, stopped 2 of 240 runs on the mended block, on xa1 as before: sample 612230007 at 0 °C at 11.248 ms and sample 612230009 at 60 °C at 14.783 ms (``levelwake:miss:pair_stop_seed``, removed at the second session below). Both stop again when run alone, and both reach 63 ms with a 3 um or 4.5 um MIM on g in single scratch runs. A larger capacitor was not taken, because 3 um raised the pattern errors at three corners (finding 14). The other 119 samples at each temperature gave a mean of -0.020 mV and -0.042 mV and a sigma of 0.419 mV and 0.516 mV. At the stop issue's second session the start-up bench held the step to 5 us, and the offset bench first held it to 5 us with a sweep up from 2 ms to 10 ms and back from 11 ms to 19 ms (it ran to 32 ms and 63 ms), at about the points of a run before. On the block as it stood (the 2 um MIM, no pulse filter) that bench stopped 0 of the 240 decks of seed 20261223 in a scratch run, where the 20 us bench had stopped 2. With the pulse filter of finding 14 the commands above at the 5 us step still stopped: seed 231223 1 of 240 runs (sample 312230095 at 0 °C, 6.400 ms) and seed 20261223 2 of 240 (samples 612230001 and 612230108 at 0 °C, 5.629 ms and 6.359 ms), all on xa1 near the rising trip. Those three decks finished at a 2.5 us step, so the offset bench now holds the step to 2.5 us and sweeps up from 2 ms to 7 ms and back from 8 ms to 13 ms, about 1.4 times the points of the 5 us bench. On the final netlist the command finished 240 of 240 runs with seed 231223, 240 of 240 with seed 20261223, and 240 of 240 with seed 20261224, which nothing had used before. Their means were 0.043 mV and 0.046 mV, -0.029 mV and -0.045 mV, and 0.050 mV and 0.062 mV, and their sigmas 0.420 mV and 0.505 mV, 0.431 mV and 0.515 mV, and 0.422 mV and 0.510 mV, at 0 °C and 60 °C in that order, a worst |mean| + 3 sigma of 1.592 mV. ``make vth`` moved VTH to 3.2608 mV, 3.5621 mV and 3.9147 mV at 0, 27 and 60 °C, about 0.07 mV higher than at the 30 ms sweep, by the block's delay over the faster sweep, and the falling trips of ``benches/wur_falling.csv`` fell by as much. In a scratch run with the filter the start-up bench at the 20 us step stopped two of its runs at fast_hot at 21.5 us, 11.5 us after the 10 us ramp, and finished every run at every corner at 5 us. The study run of ``benches/study/wur_pair_stop.py`` keeps its recorded deck at the 20 us step, as ``signoff sim`` wrote it at 9257d7c.
+     - Mended on the schematic for the offset bench: three seeds that CI does not use finish 720 of 720 runs at its 2.5 us step (see the end of this row). The step was chosen on three stopped decks of the first two seeds; the third, 20261224, had not been used. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. At the stop issue's second session the OSDI load code and the transient loop of ngspice were read in the imr/ngspice mirror of the search index (src/osdi/osdiload.c, src/spicelib/analysis/dctran.c; a version not pinned to ngspice-45): an OSDI device is evaluated at prev_solve, which is CKTrhsOld, while built-in devices predict from their state vectors after a rejected step, and the rejection cuts the step by 8 without restoring the vector. That fits the retries starting from NaN, but the installed ngspice-45 source was not read. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 decks of seed 231223 at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the command above finished 240 of 240 runs at the 20 us step. The mend was chosen on the decks of that seed, so that run does not test it blind. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst |mean| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend. The same command with seed 20261223, not used before, stopped 2 of 240 runs on the mended block, on xa1 as before: sample 612230007 at 0 °C at 11.248 ms and sample 612230009 at 60 °C at 14.783 ms (``levelwake:miss:pair_stop_seed``, removed at the second session below). Both stop again when run alone, and both reach 63 ms with a 3 um or 4.5 um MIM on g in single scratch runs. A larger capacitor was not taken, because 3 um raised the pattern errors at three corners (finding 14). The other 119 samples at each temperature gave a mean of -0.020 mV and -0.042 mV and a sigma of 0.419 mV and 0.516 mV. At the stop issue's second session the start-up bench held the step to 5 us, and the offset bench first held it to 5 us with a sweep up from 2 ms to 10 ms and back from 11 ms to 19 ms (it ran to 32 ms and 63 ms), at about the points of a run before. On the block as it stood (the 2 um MIM, no pulse filter) that bench stopped 0 of the 240 decks of seed 20261223 in a scratch run, where the 20 us bench had stopped 2. With the pulse filter of finding 14 the commands above at the 5 us step still stopped: seed 231223 1 of 240 runs (sample 312230095 at 0 °C, 6.400 ms) and seed 20261223 2 of 240 (samples 612230001 and 612230108 at 0 °C, 5.629 ms and 6.359 ms), all on xa1 near the rising trip. Those three decks finished at a 2.5 us step, so the offset bench now holds the step to 2.5 us and sweeps up from 2 ms to 7 ms and back from 8 ms to 13 ms, about 1.4 times the points of the 5 us bench. On the final netlist the command finished 240 of 240 runs with seed 231223, 240 of 240 with seed 20261223, and 240 of 240 with seed 20261224, which nothing had used before. Their means were 0.043 mV and 0.046 mV, -0.029 mV and -0.045 mV, and 0.050 mV and 0.062 mV, and their sigmas 0.420 mV and 0.505 mV, 0.431 mV and 0.515 mV, and 0.422 mV and 0.510 mV, at 0 °C and 60 °C in that order, a worst |mean| + 3 sigma of 1.592 mV. ``make vth`` moved VTH to 3.2608 mV, 3.5621 mV and 3.9147 mV at 0, 27 and 60 °C, about 0.07 mV higher than at the 30 ms sweep, by the block's delay over the faster sweep, and the falling trips of ``benches/wur_falling.csv`` fell by as much. In a scratch run with the filter the start-up bench at the 20 us step stopped two of its runs at fast_hot at 21.5 us, 11.5 us after the 10 us ramp, and finished every run at every corner at 5 us. The study run of ``benches/study/wur_pair_stop.py`` keeps its recorded deck at the 20 us step, as ``signoff sim`` wrote it at 9257d7c. At the layout issue, after the reference resistors were folded into 20 units of 39.4 um a side, the clean-clone CI run stopped two of the start-up runs at fast_hot at 20.5 us on xa1 at the 5 us step. The same deck finished at 2.5 us and at 1 us, so the start-up bench now holds the step to 2.5 us, and ``signoff sim signoff/wur.toml startup --schematic`` then finished every run at every corner (worst 541.3 us at slow_cold). The stopped runs were not trapped, so the node whose edge fell inside the step was not found.
    * - 18
      - CI's 40 fixed samples read the offset's sigma about 25 % low.
      - ``make mc N=500`` against the prediction.

@@ -227,7 +227,7 @@ Each letter of the one-row `pattern` is one straight unit bar of the kit's `rppd
 
 ## The detector block wur
 
-The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd against a sink from n, and two inverters, drive out. The gain stage's output g carries a 2 um by 2 um MIM, because with device capacitance alone its edge fell inside one 20 us time step and ngspice stopped in some mismatch samples (`benches/study/wur_pair_stop.py`); the offset bench now also holds the step to 2.5 us and the start-up bench to 5 us. The first inverter pulls gb down only through a limiter of two units from n into a 20 um by 20 um MIM, and up at once: g must stay high for about 5.5 us (fast_hot) to 13 us (slow_cold) before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point), so the chatter of g on the simulation carrier's ripple at rising edges does not reach out, and a falling edge is not delayed. This is a pulse filter and not hysteresis: no hysteresis loop has been found that ngspice survives (`levelwake:miss:hysteresis_stop`). A 20 fF MIM loads out. A long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through about 0.55 Mohm of rhigh each (`res_array`, 8 units a side). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier. Its start-up PMOS injects into the reference node n while the reference is dead, because then the off current of a leaker NMOS (W 1 um, L 1 um, gate on vss) exceeds that of the mirror device that pulls the start-up gate su up once the reference runs; an NMOS capacitor on su keeps it low while the supply ramps.
+The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 80 npn13G2 units a side in one common-centroid `hbt_pair`, with their emitters joined at e. An NMOS tail of eight units sinks about 160 nA from e at the typical corner, and Cf (8 pF of MIM) holds e at RF ground. Each collector passes through a matched NMOS cascode, whose gate is a filtered copy of the base bias, and carries a 2.4 pF MIM filter capacitor. A 7:8 PMOS `mirror` with its diode on cr faces cd, so the first stage trips where the driven side carries 8/7 of the replica's current, at VTH = VT ln(8/7) of v(bd) - v(br). A PMOS gain stage on cd against a sink from n, and two inverters, drive out. The gain stage's output g carries a 2 um by 2 um MIM, because with device capacitance alone its edge fell inside one 20 us time step and ngspice stopped in some mismatch samples (`benches/study/wur_pair_stop.py`); the offset and start-up benches now also hold the step to 2.5 us. The first inverter pulls gb down only through a limiter of two units from n into a 20 um by 20 um MIM, and up at once: g must stay high for about 5.5 us (fast_hot) to 13 us (slow_cold) before out rises (by hand: about 600 fF times the swing to the second inverter's threshold, over twice the unit current of the operating point), so the chatter of g on the simulation carrier's ripple at rising edges does not reach out, and a falling edge is not delayed. This is a pulse filter and not hysteresis: no hysteresis loop has been found that ngspice survives (`levelwake:miss:hysteresis_stop`). A 20 fF MIM loads out. A long PMOS diode clamps cd so that the cascodes stay in saturation while the carrier is present. Both bases hang from the bias vb through about 0.55 Mohm of rhigh each (`res_array`, 8 units a side). vb is the VBE of one npn13G2 unit at 40 nA plus 40 nA through R2, which is matched to the reference's Rref, so e stays 0.15 V to 0.2 V above vss. The reference is a 1:4 NMOS beta multiplier. Its start-up PMOS injects into the reference node n while the reference is dead, because then the off current of a leaker NMOS (W 1 um, L 1 um, gate on vss) exceeds that of the mirror device that pulls the start-up gate su up once the reference runs; an NMOS capacitor on su keeps it low while the supply ramps.
 
 | Port | Direction | Description |
 |---|---|---|
