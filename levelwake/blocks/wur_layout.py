@@ -1,7 +1,6 @@
 """Layout of the detector block wur."""
 
 import argparse
-import importlib
 import itertools
 import re
 import sys
@@ -12,6 +11,7 @@ import gdstk
 
 from levelwake import LevelwakeError
 from levelwake.blocks.wur import PRIMITIVES, assemble, build_primitives, netlist_schematic
+from levelwake.blocks.wur_core import build_core
 from levelwake.kit import layer, rule
 from levelwake.kit.pcell import PcellRunner
 from levelwake.prim import cap_array
@@ -26,9 +26,6 @@ COUPLING = {"model": "cap_cmim", "units": [16, 16], "centroid": True, "unit": "1
 
 # Single MIMs of the block and the net of each top plate
 MIMS = {"cf": "e", "cxd": "cxd", "cxr": "cxr", "cgb": "gb", "cg": "g", "cout": "out"}
-
-# Outline held free for the core while levelwake.blocks.wur_core does not exist
-CORE_BOX = (75000, 50000)
 
 # Nets of the vertical lanes in the left margin, from the edge inwards
 LANES = ["e", "vss", "cxd", "cxr", "rs", "qe", "vb", "g", "gb", "out", "vdd", "cd", "cr"]
@@ -202,16 +199,6 @@ def mim_sizes(netlist):
     return sizes
 
 
-def load_core(run_dir):
-    """The core cell of the small devices, or None while levelwake.blocks.wur_core does not exist."""
-    try:
-        module = importlib.import_module("levelwake.blocks.wur_core")
-    except ModuleNotFoundError as error:
-        if error.name != "levelwake.blocks.wur_core":
-            raise
-        return None
-    return module.build_core(Path(run_dir) / "wur_core")
-
 
 def is_free(part, dx, dy, blocked, taken, region):
     """True where a part moved by (dx, dy) stays in the region, clear of placed parts and of blocked metal."""
@@ -279,8 +266,8 @@ def build_wur(name="wur", run_dir=None, partial=False):
     runner = PcellRunner(run_dir / "mims")
     paths = runner.make([("cmim", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u"}) for w, l in sizes.values()])
     mims = {key: read_mim(path, path.stem) for key, path in zip(sizes, paths)}
-    core = load_core(run_dir)
-    print("wur: " + ("built wur_core" if core else "no wur_core yet, its outline held free"), flush=True)
+    core = build_core(Path(run_dir) / "wur_core")
+    print("wur: built wur_core", flush=True)
 
     block = Block(name)
     floorplan = Floorplan(block, primitives, coupling, mims, core)
@@ -505,18 +492,10 @@ class Floorplan:
         for part in parts:
             if part in left_out:
                 continue
-            if part.name == "wur_core" and self.core is None:
-                self.info["core_outline"] = (part.dx, part.dy) + CORE_BOX
-                continue
             self.block.place(part.name, part.cell, part.dx, part.dy)
 
     def core_part(self):
-        if self.core is not None:
-            return Part("wur_core", self.core.top)
-        width, height = CORE_BOX
-        cell = gdstk.Cell("wur_core_outline")
-        cell.add(gdstk.rectangle((0, 0), (width * NM, height * NM), layer=0, datatype=0))
-        return Part("wur_core", cell)
+        return Part("wur_core", self.core.top)
 
     def place_margin_mims(self):
         """cgb, cg and cout up the left margin over the lanes, each with its top-plate island below it."""

@@ -51,17 +51,22 @@ def outlines(units, mirrors, folder, workers=None):
     return found
 
 
-def reference_devices(path=REFERENCE):
-    """Gate area of each plain MOS device and drawn area of each plain rhigh of the reference netlist."""
+def wur_body(path, kind):
+    """The .subckt wur of a netlist file, from its header to .ends."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise LevelwakeError(f"cannot read the reference netlist {path}: {error}") from None
+        raise LevelwakeError(f"cannot read the {kind} netlist {path}: {error}") from None
     body = re.search(r"^\.subckt\s+wur\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
         raise LevelwakeError(f"{path} holds no .subckt wur")
+    return body.group(0)
+
+
+def reference_devices(path=REFERENCE):
+    """Gate area of each plain MOS device and drawn area of each plain rhigh of the reference netlist."""
     mos, resistors, hbts = 0.0, 0.0, 0
-    for line in body.group(0).splitlines():
+    for line in wur_body(path, "reference").splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
@@ -79,15 +84,8 @@ def reference_devices(path=REFERENCE):
 
 def block_capacitors(path):
     """Name, w and l in um of each cap_cmim in the .subckt wur of the block netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LevelwakeError(f"cannot read the block netlist {path}: {error}") from None
-    body = re.search(r"^\.subckt\s+wur\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise LevelwakeError(f"{path} holds no .subckt wur")
     found = []
-    for line in body.group(0).splitlines():
+    for line in wur_body(path, "block").splitlines():
         fields = line.split()
         if len(fields) < 4 or fields[3].lower() != "cap_cmim":
             continue
