@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench.carrier import carrier_figures, read_point, read_supply, running  # noqa: E402
 from levelwake.bench.rf import CARRIER_HZ, RF_HZ  # noqa: E402
+from levelwake.ngspice import check_run_log  # noqa: E402
 
 FIGURES = ("junction_rf", "junction_sim", "amplitude_rf_mv", "amplitude_sim_mv", "shift_rf_mv", "shift_sim_mv",
            "ratio", "zin_re_ohm", "zin_im_ohm", "derating_db")
@@ -33,6 +34,7 @@ def main():
             raise LevelwakeError(f"SIGNOFF_TEMP={temp} is not a temperature in degC")
 
         # Check the operating point before reading the carriers
+        check_run_log(folder)
         idd, _ = read_supply(folder / "carrier_op.dat")
         print(f"idd_ua = {idd * 1e6:.5f}", flush=True)
         running(idd)

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench.idle import (FALLING_TABLE, SPECIFICATION, idle_figures, margin_mv, printed_figure,  # noqa: E402
                                   read_conditions, read_falling, read_idle, table_corner)
-from levelwake.bench.noise import NOISE_STEP_S, noise_figures, run, signoff_deck  # noqa: E402
+from levelwake.bench.noise import NOISE_STEP_S, noise_figures  # noqa: E402
+from levelwake.ngspice import run, signoff_deck  # noqa: E402
 
 OFFSET_DECK = "benches/wur_offset.sp"
 OFFSET_POST = "benches/wur_offset.py"

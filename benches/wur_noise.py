@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from levelwake import LevelwakeError  # noqa: E402
-from levelwake.bench.noise import (BAND_LOW_HZ, NOISE_STEP_S, SETTLED_S, band_rms, noise_figures, run,  # noqa: E402
-                                   signoff_deck)
+from levelwake.bench.noise import BAND_LOW_HZ, NOISE_STEP_S, SETTLED_S, band_rms, noise_figures  # noqa: E402
+from levelwake.ngspice import run, signoff_deck  # noqa: E402
 from levelwake.bench.trips import reaches, read_trace  # noqa: E402
 
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench.trips import difference_at, read_trace, read_vth, threshold_mv, trips, vth_at  # noqa: E402
+from levelwake.ngspice import check_run_log  # noqa: E402
 
 START_S = 2e-3
 TURN_S = 8e-3
@@ -23,6 +24,7 @@ def main():
         print("wur_offset: SIGNOFF_TEMP is not set to a number", file=sys.stderr)
         return 1
     try:
+        check_run_log(folder)
         rows = read_trace(folder / "offset.dat")
         found = trips(rows, START_S, TURN_S)
         target = threshold_mv(temp) - SPAN_MV

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench.settle import read_run, settle_time, started_supply, worst  # noqa: E402
+from levelwake.ngspice import check_run_log  # noqa: E402
 
 KICK = ("startup_kick.dat", 3.01e-3)
 # name: (trace, end of the ramp in s, stop time in s), as in benches/wur_startup.sp
@@ -26,6 +27,7 @@ RUNS = {
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        check_run_log(folder)
         idd = started_supply(read_run(folder / KICK[0], KICK[1]))
         print(f"idd_started_ua = {idd * 1e6:.5f}")
         settles = {}

@@ -137,11 +137,16 @@ def write_run(folder, idd=241e-9, rf=0.871, sim=0.887):
     return folder
 
 
-def post(folder, **environment):
+CLEAN_LOG = "Circuit: * wur bench\nNo. of Data Rows : 2\n"
+
+
+def post(folder, log=CLEAN_LOG, **environment):
     command = [sys.executable, str(ROOT / "benches" / "wur_carrier.py")]
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+        if log is not None:
+            (Path(folder) / "run.log").write_text(log)
     env.update(environment)
     print(" ".join(command), environment, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60, env=env)
@@ -217,6 +222,12 @@ def test_post_fails_on_a_swapped_carrier(tmp_path):
     result = post(tmp_path, SIGNOFF_TEMP="27")
     assert result.returncode != 0
     assert "not at" in result.stderr
+
+
+def test_post_fails_on_a_limiting_line_in_its_log(tmp_path):
+    result = post(write_run(tmp_path), log=CLEAN_LOG + "The temperature limiting function received NaN\n",
+                  SIGNOFF_TEMP="27")
+    assert result.returncode != 0 and "voiding" in result.stderr
 
 
 def test_post_fails_on_a_zero_junction(tmp_path):

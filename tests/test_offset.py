@@ -155,7 +155,12 @@ def test_vth_writer_reads_each_run(tmp_path):
 
 # Post script
 
-def post(folder, **environment):
+CLEAN_LOG = "Circuit: * wur bench\nNo. of Data Rows : 2000\n"
+
+
+def post(folder, log=CLEAN_LOG, **environment):
+    if log is not None:
+        (Path(folder) / "run.log").write_text(log)
     command = [sys.executable, str(ROOT / "benches" / "wur_offset.py")]
     env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_TEMP", "WUR_VTH")}
     env.update(SIGNOFF_DIR=str(folder), **environment)
@@ -172,6 +177,16 @@ def test_post_prints_the_offset(tmp_path):
     vth = read_vth(ROOT / "benches" / "wur_vth.csv")[27]
     assert float(figures["offset_mv"]) == pytest.approx(float(figures["rising_mv"]) - vth, abs=1e-4)
     assert abs(float(figures["force_error_mv"])) < 0.01
+
+
+def test_post_fails_on_a_nan_in_the_log_or_without_a_log(tmp_path):
+    write_trace(tmp_path / "offset.dat", sweep(3.6, 3.3, turn=8e-3, stop=13e-3, centre=threshold_mv(27)))
+    result = post(tmp_path, log=CLEAN_LOG + "Warning: The temperature limiting function received NaN\n",
+                  SIGNOFF_TEMP="27")
+    assert result.returncode != 0 and "voiding" in result.stderr
+    (tmp_path / "run.log").unlink()
+    result = post(tmp_path, log=None, SIGNOFF_TEMP="27")
+    assert result.returncode != 0 and "no ngspice log" in result.stderr
 
 
 def test_post_fails_without_temperature_or_trace(tmp_path):

@@ -157,7 +157,12 @@ def write_bench(folder, dead=()):
                   trace(start=start, stop=stop, points=1201, change=gone if name in dead else late))
 
 
-def post(folder):
+CLEAN_LOG = "Circuit: * wur bench\nNo. of Data Rows : 1201\n"
+
+
+def post(folder, log=CLEAN_LOG):
+    if log is not None:
+        (Path(folder) / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "wur_startup.py")], env=environment,
                             capture_output=True, text=True, timeout=60)
@@ -197,3 +202,10 @@ def test_post_script_fails_a_missing_run(tmp_path):
     result = post(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+def test_post_script_fails_a_nan_in_its_log(tmp_path):
+    write_bench(tmp_path)
+    result = post(tmp_path, log=CLEAN_LOG + "Warning: The temperature limiting function received NaN\n")
+    assert result.returncode != 0
+    assert "voiding" in result.stderr

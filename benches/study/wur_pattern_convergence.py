@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench import pattern  # noqa: E402
-from levelwake.bench.noise import NOISE_STEP_S, noise_figures, run, signoff_deck  # noqa: E402
+from levelwake.bench.noise import NOISE_STEP_S, noise_figures  # noqa: E402
+from levelwake.ngspice import run, signoff_deck  # noqa: E402
 from levelwake.bench.rf import CARRIER_HZ, PATTERN_DBM, derated, open_circuit_peak  # noqa: E402
 from levelwake.bench.trips import reaches  # noqa: E402
 

@@ -1,19 +1,17 @@
 """Input-referred noise of wur, the sizing of its noise source at br, and the runs of the noise and idle benches."""
 
 import math
-import os
 from pathlib import Path
 
 import numpy
 
 from levelwake import LevelwakeError
 from levelwake.bench.trips import read_trace
-from levelwake.sizing.sweep import run_ngspice
+from levelwake.ngspice import run, signoff_deck
 
 BAND_LOW_HZ = 1 / 3.2e-3
 NOISE_STEP_S = 2e-6
 SETTLED_S = 1e-3
-RUN_SECONDS = 1800
 
 
 def input_density(ac_rows, noise_rows):
@@ -95,42 +93,6 @@ def worst(figures):
         raise LevelwakeError("no figure to pick the worst of")
     name = max(sorted(figures), key=lambda key: figures[key])
     return name, figures[name]
-
-
-def signoff_deck(path, parameters=None, lines=None):
-    """A bench deck with signoff's header and netlist included after its title, its .param line set,
-    and each line whose first word is a key of lines replaced by that entry."""
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise LevelwakeError(f"{missing.args[0]} is not set: run this bench from signoff") from None
-    text = Path(path).read_text().splitlines()
-    body = [f".include {header}", f".include {netlist}"]
-    replaced = set()
-    for line in text[1:]:
-        if parameters and line.startswith(".param "):
-            line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-        word = line.split()[0] if line.split() else ""
-        if lines and word in lines:
-            line = lines[word]
-            replaced.add(word)
-        body.append(line)
-    missing = set(lines or {}) - replaced
-    if missing:
-        raise LevelwakeError(f"{path} has no line for {', '.join(sorted(missing))}")
-    return "\n".join([text[0]] + body) + "\n"
-
-
-def run(folder, deck, outputs):
-    """Run a deck in its own folder and return the paths of the traces it must write."""
-    result = run_ngspice(folder, deck, RUN_SECONDS)
-    paths = [Path(folder) / name for name in outputs]
-    if result.returncode != 0 or not all(path.is_file() for path in paths):
-        raise LevelwakeError(f"ngspice failed in {folder} (exit {result.returncode}); see its ngspice.log")
-    log = result.stdout + result.stderr
-    if "simulation interrupted" in log or "simulation(s) aborted" in log:
-        raise LevelwakeError(f"the run in {folder} stopped early; see its ngspice.log")
-    return result, paths
 
 
 def noise_figures(folder):

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy
 
 from levelwake import LevelwakeError
-from levelwake.bench.noise import NOISE_STEP_S, noise_figures, run, signoff_deck, worst
+from levelwake.bench.noise import NOISE_STEP_S, noise_figures, worst
 from levelwake.bench.rf import CARRIER_HZ, DERATING_DB, derated, open_circuit_peak
 from levelwake.bench.trips import reaches, read_trace
+from levelwake.ngspice import run, signoff_deck
 
 DECK = "benches/wur_pattern.sp"
 

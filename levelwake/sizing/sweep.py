@@ -3,14 +3,12 @@
 import csv
 import math
 import os
-import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.kit import kit_root
+from levelwake.ngspice import run_ngspice
 
 MOS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = (1, 2, 4, 8)
@@ -18,7 +16,6 @@ WIDTH_UM = 2
 STEP_V = 0.005
 SUBTHRESHOLD_V = 0.4
 HBT_CURRENTS_NA = (0.2, 0.4, 1.0, 2.0, 40.0)
-TIMEOUT = 600
 
 
 @dataclass(frozen=True)
@@ -97,26 +94,6 @@ def output_ohm(rows):
 
 DECKS = {"mos": lambda job: mos_deck(job.device, job.length_um, job.corner),
          "hbt": lambda job: hbt_deck(job.corner), "ro": output_deck}
-
-
-def run_ngspice(folder, deck, timeout=TIMEOUT):
-    """Run a deck in a fresh folder with the kit's .spiceinit and one thread; its log goes to ngspice.log."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise LevelwakeError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LevelwakeError(f"ngspice did not finish {folder} within {timeout} s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    return result
 
 
 def run_job(job):

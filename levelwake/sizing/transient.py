@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.sizing.sweep import parse_wrdata, run_ngspice
+from levelwake.ngspice import check_log, run_ngspice
+from levelwake.sizing.sweep import parse_wrdata
 
 BLOCK = Path("build/wur.spice")
 RAMP_S = 10e-6
@@ -79,6 +80,7 @@ def run_deck(folder, text):
     if result.returncode != 0 or not data.is_file() or re.search(r"simulation\(s\) aborted|timestep too small", log,
                                                                  re.IGNORECASE):
         raise LevelwakeError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.log")
+    check_log(log, folder)
     return read_wave(data.read_text())
 
 
