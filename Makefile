@@ -9,9 +9,9 @@ SOURCES := $(shell find levelwake -name '*.py') pyproject.toml
 # Run the sources of this tree, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv layouts check signoff wur signoff-wur layout-wur vth compare sizing mc drc lvs pex lock clean
+.PHONY: all test venv layouts check signoff wur signoff-wur check-wur layout-wur vth compare sizing mc drc lvs pex lock clean
 
-all: signoff layout-wur signoff-wur compare sizing
+all: signoff check-wur signoff-wur compare sizing
 
 # Install the package and its test tools into a local environment
 $(VENV)/.installed: pyproject.toml
@@ -44,17 +44,25 @@ wur: build/wur.spice
 build/wur.gds: $(VENV)/.installed $(SOURCES) $(wildcard schematics/*.sch schematics/*.sym) schematics/xschemrc
 	$(PY) -m levelwake.build wur --out $@ --run-dir build/run/wur
 
-# The block against its specification, on the schematic until signoff/wur.toml takes the layout for every row
-signoff-wur: build/wur.spice
+# Signed-off netlist: signoff's extraction of the layout, with selft=0 on every npn13G2 as in the schematic
+build/wur_extracted.spice: build/wur.gds build/wur.spice
+	signoff extract signoff/wur.toml -D signed_netlist= wur
+	$(PY) -m levelwake.blocks.extracted build/extracted/wur.spice --out $@
+
+# The block against its specification on the extracted netlist, with DRC, LVS and extraction
+signoff-wur: build/wur_extracted.spice
 	signoff run signoff/wur.toml
 
-# The block's layout: the pair's matching inside the block, then DRC, LVS and extraction by signoff.
-# It runs before signoff-wur in all, because each signoff run of wur empties build/signoff/wur.
-layout-wur: build/wur.gds
+# The pair's matching inside the block, read from the GDS
+check-wur: build/wur.gds
 	$(PY) -m levelwake.check build/wur.gds --cell wur_pair --dummies 1 --guard ptap
-	signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex
 
-# Nominal trips of the offset bench; rewrites benches/wur_vth.csv and benches/wur_falling.csv
+# The block's layout alone: matching, DRC, LVS and extraction, while working on it.
+# Each signoff run of wur empties build/signoff/wur, so run it apart from signoff-wur.
+layout-wur: check-wur build/wur_extracted.spice
+	signoff run signoff/wur.toml --only drc,lvs,pex
+
+# Nominal rising trips of the offset bench at the typical corner; rewrites benches/wur_vth.csv
 vth: build/wur.spice
 	$(PY) -m levelwake.bench.vth
 

@@ -11,6 +11,10 @@ rrf rfs rf 50
 inoise 0 br dc 0 trrandom(2 {nt} 0 {na} 0)
 xdut rf out br vdd 0 wur
 
+* KLU, because on the extracted netlist every resistor body hangs on a net that only capacitors touch,
+* where the default sparse solver took about six times as long
+.option klu
+
 .control
 set num_threads=1
 option method=gear maxord=1

@@ -17,6 +17,10 @@ vrf rf 0 0
 bforce 0 br i = pwl(time, 0, 0, 0.5m, 0, 1m, 1m, 13m, 1m)*(v(xdut.bd) - v(br) - 8.617333e-5*(temper+273.15)*ln(8/7) - pwl(time, 0, -3m, 2m, -3m, 7m, 3m, 8m, 3m, 13m, -3m))
 xdut rf out br vdd 0 wur
 
+* KLU, because on the extracted netlist every resistor body hangs on a net that only capacitors touch,
+* where the default sparse solver took about six times as long
+.option klu
+
 .control
 set num_threads=1
 option method=gear maxord=1

@@ -21,6 +21,10 @@ iforce 0 br pwl(0 0 1 0)
 inoise 0 br dc 0 trrandom(2 {nt} 0 {na} 0)
 xdut rf out br vdd 0 wur
 
+* KLU, because on the extracted netlist every resistor body hangs on a net that only capacitors touch,
+* where the default sparse solver took about six times as long
+.option klu
+
 .control
 set num_threads=1
 option method=gear maxord=1
@@ -28,6 +32,6 @@ stop after 300000
 tran 0.1u 4.31m 0 2u
 let idd = -i(vdd)
 let difference = v(xdut.bd) - v(br)
-wrdata pattern.dat v(out) idd v(vdd) difference v(xdut.cd)
+wrdata pattern.dat v(out) idd v(vdd) difference v(xdut.cd) v(xdut.g)
 .endc
 .end

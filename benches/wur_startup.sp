@@ -22,6 +22,10 @@ bhn xdut.n 0 i = hold*1m*v(xdut.n)
 bhp vdd xdut.p i = hold*1m*(v(vdd) - v(xdut.p))
 xdut rf out br vdd 0 wur
 
+* KLU, because on the extracted netlist every resistor body hangs on a net that only capacitors touch,
+* where the default sparse solver took about six times as long
+.option klu
+
 .control
 set num_threads=1
 option method=gear maxord=1

@@ -1,5 +1,6 @@
-"""Tests of the idle bench's measurement and its falling-trip table."""
+"""Tests of the idle bench's measurement and its falling trip."""
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -8,15 +9,17 @@ from pathlib import Path
 import pytest
 
 from levelwake import LevelwakeError
-from levelwake.bench.idle import (DEAD_SUPPLY_A, idle_figures, margin_mv, printed_figure, read_conditions,
-                                  read_falling, read_idle, table_corner)
-from levelwake.bench.vth import falling_text, read_trip
+from levelwake.bench.idle import (DEAD_SUPPLY_A, idle_figures, margin_mv, mismatch_sample, post_falling,
+                                  printed_figure, read_idle)
 
 ROOT = Path(__file__).resolve().parents[1]
+OFFSET_POST = ROOT / "benches" / "wur_offset.py"
 SUPPLY = 1.2
 IDD = 240e-9
-SLOW_COLD = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_RES": "wcs", "SIGNOFF_CAP": "wcs", "SIGNOFF_HBT": "wcs",
-             "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "0"}
+
+SPEC = importlib.util.spec_from_file_location("wur_idle", ROOT / "benches" / "wur_idle.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 
 def trace(change=None, stop=4.21e-3, points=2106):
@@ -88,7 +91,7 @@ def test_margin_by_hand():
     assert margin_mv(2.47, 80) < 0 < margin_mv(2.49, 80)
 
 
-# Traces and tables that must fail
+# Traces and printouts that must fail
 
 def test_missing_or_garbled_idle_trace_fails(tmp_path):
     with pytest.raises(LevelwakeError, match="missing"):
@@ -99,83 +102,13 @@ def test_missing_or_garbled_idle_trace_fails(tmp_path):
         read_idle(path)
 
 
-def test_falling_table(tmp_path):
-    table = tmp_path / "falling.csv"
-    table.write_text(falling_text({"typical": 3.48, "slow_hot": 3.7}, {"typical": 27, "slow_hot": 60}, "test"))
-    assert read_falling("slow_hot", table) == 3.7
-    with pytest.raises(LevelwakeError, match="no falling trip"):
-        read_falling("fast_cold", table)
-    table.write_text("corner,temp_c,falling_mv\ntypical,27,three\n")
-    with pytest.raises(LevelwakeError, match="garbled"):
-        read_falling("typical", table)
-    with pytest.raises(LevelwakeError, match="missing"):
-        read_falling("typical", tmp_path / "none.csv")
-
-
-def test_falling_trip_read_from_each_corner(tmp_path):
-    folder = tmp_path / "slow_hot_temp_60.0"
-    folder.mkdir()
-    (folder / "post.log").write_text("rising_mv = 3.8\nfalling_mv = 3.7\n")
-    assert read_trip(tmp_path, 60, "falling_mv", "slow_hot") == 3.7
-    with pytest.raises(LevelwakeError, match="left no"):
-        read_trip(tmp_path, 0, "falling_mv", "slow_hot")
-
-
-def test_committed_falling_table_holds_every_corner():
-    for corner in ("typical", "slow_cold", "slow_hot", "fast_hot", "fast_cold"):
-        value = read_falling(corner, ROOT / "benches" / "wur_falling.csv")
-        print(f"{corner}: {value} mV", flush=True)
-        assert 2.5 < value < 4.5
-
-
 def test_idle_post_needs_signoff():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "wur_idle.py")], env=environment,
                             capture_output=True, text=True, timeout=60, cwd=ROOT)
     print(result.stderr, flush=True)
     assert result.returncode != 0
-    assert "SIGNOFF_PROCESS" in result.stderr
-
-
-# The corner of a run from its conditions, not its name
-
-def test_locked_corner_found_from_its_conditions():
-    limits = ROOT / "signoff" / "wur.limits.toml"
-    assert table_corner(read_conditions(SLOW_COLD), limits) == "slow_cold"
-    assert table_corner(read_conditions(dict(SLOW_COLD, SIGNOFF_TEMP="60.0")), limits) == "slow_hot"
-    typical = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_HBT": "typ",
-               "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "slow_cold"}
-    assert table_corner(read_conditions(typical), limits) == "typical"
-
-
-@pytest.mark.parametrize("change", [{"SIGNOFF_VDD": "1.32"}, {"SIGNOFF_TEMP": "27"}, {"SIGNOFF_PROCESS": "sf"},
-                                    {"SIGNOFF_RES": "bcs", "SIGNOFF_CAP": "bcs", "SIGNOFF_HBT": "bcs"},
-                                    {"SIGNOFF_HBT": "typ"}])
-def test_a_crossing_or_moved_corner_has_no_table_corner(change):
-    # slow_cold's name stays, as under --at, but its conditions no longer match it
-    conditions = read_conditions(dict(SLOW_COLD, SIGNOFF_CORNER="slow_cold", **change))
-    assert table_corner(conditions, ROOT / "signoff" / "wur.limits.toml") is None
-
-
-def test_missing_or_garbled_conditions_fail():
-    with pytest.raises(LevelwakeError, match="SIGNOFF_HBT is not set"):
-        read_conditions({key: value for key, value in SLOW_COLD.items() if key != "SIGNOFF_HBT"})
-    for garbled in ("1.o8", "nan", ""):
-        with pytest.raises(LevelwakeError, match="SIGNOFF_VDD"):
-            read_conditions(dict(SLOW_COLD, SIGNOFF_VDD=garbled))
-
-
-def test_garbled_or_missing_specification_fails(tmp_path):
-    conditions = read_conditions(SLOW_COLD)
-    with pytest.raises(LevelwakeError, match="missing"):
-        table_corner(conditions, tmp_path / "none.toml")
-    path = tmp_path / "limits.toml"
-    path.write_text('kind = "analog"\n')
-    with pytest.raises(LevelwakeError, match="names no corner"):
-        table_corner(conditions, path)
-    path.write_text('[[corner]]\nname = "slow_cold"\nprocess = "ss"\nvdd = "low"\n')
-    with pytest.raises(LevelwakeError, match="garbled corner"):
-        table_corner(conditions, path)
+    assert "SIGNOFF_SEED is not set" in result.stderr
 
 
 def test_falling_trip_printed_by_the_offset_post():
@@ -184,3 +117,152 @@ def test_falling_trip_printed_by_the_offset_post():
                         ("falling_mv = 3.o\n", "not a number"), ("falling_mv = nan\n", "not a number")):
         with pytest.raises(LevelwakeError, match=words):
             printed_figure(text, "falling_mv")
+
+
+# The falling trip from a run of the offset deck
+
+def offset_sweep(rising, falling, centre=3.1, span=3.0, points=1300):
+    """Rows of an offset trace swept up from 2 ms to 7 ms and back from 8 ms to 13 ms."""
+    rows = []
+    high = False
+    for index in range(points + 1):
+        time = 13e-3 * index / points
+        if time < 2e-3:
+            difference = centre - span
+        elif time < 7e-3:
+            difference = centre - span + 2 * span * (time - 2e-3) / 5e-3
+        elif time < 8e-3:
+            difference = centre + span
+        else:
+            difference = centre + span - 2 * span * (time - 8e-3) / 5e-3
+        high = difference >= rising if not high else difference > falling
+        rows.append((time, difference, SUPPLY if high else 0.0, SUPPLY))
+    return rows
+
+
+def offset_run(folder, rows, log="No. of Data Rows : 1301\n"):
+    """A run folder of the offset deck as ngspice leaves it."""
+    folder.mkdir()
+    (folder / "ngspice.log").write_text(log)
+    (folder / "offset.dat").write_text("".join(f" {t:.9e} {d:.9e} {t:.9e} {o:.9e} {t:.9e} {s:.9e}\n"
+                                               for t, d, o, s in rows))
+    return folder
+
+
+def test_falling_trip_from_the_offset_post(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    folder = offset_run(tmp_path / "trip", offset_sweep(3.3, 2.96))
+    falling = post_falling(folder, OFFSET_POST)
+    printout = (folder / "post.log").read_text()
+    print(printout, flush=True)
+    assert falling == pytest.approx(2.96, abs=0.02)
+    assert "offset_mv" not in printout
+
+
+def test_missing_or_garbled_offset_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+
+    # Check a folder with no trace and no log
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(LevelwakeError, match="failed"):
+        post_falling(empty, OFFSET_POST)
+
+    # Check a trace with a non-numeric field
+    garbled = offset_run(tmp_path / "garbled", offset_sweep(3.3, 2.96))
+    lines = (garbled / "offset.dat").read_text().splitlines()
+    lines[400] = lines[400].replace("e-03", "e-0x", 1)
+    (garbled / "offset.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(LevelwakeError, match="not numeric"):
+        post_falling(garbled, OFFSET_POST)
+
+    # Check a sweep that never reaches the falling trip
+    with pytest.raises(LevelwakeError, match="never falls"):
+        post_falling(offset_run(tmp_path / "short", offset_sweep(3.3, -1.0)), OFFSET_POST)
+
+    # Check a log that holds a NaN
+    with pytest.raises(LevelwakeError, match="voiding"):
+        post_falling(offset_run(tmp_path / "nan", offset_sweep(3.3, 2.96), "v(xdut.g) = nan\n"), OFFSET_POST)
+
+
+@pytest.mark.parametrize("printout, words", [("", "0 times"), ("rising_mv = 3.3\n", "0 times"),
+                                             ("falling_mv = 2.9x\n", "not a number"),
+                                             ("falling_mv = 2.9\nfalling_mv = 3.0\n", "2 times")])
+def test_missing_or_garbled_post_printout_fails(tmp_path, printout, words):
+    post = tmp_path / "post.py"
+    post.write_text(f"print({printout!r}, end='')\n")
+    with pytest.raises(LevelwakeError, match=words):
+        post_falling(tmp_path, post)
+
+
+def test_failed_post_fails_even_with_a_printout(tmp_path):
+    post = tmp_path / "post.py"
+    post.write_text("import sys\nprint('falling_mv = 2.9')\nsys.exit('no trace')\n")
+    with pytest.raises(LevelwakeError, match="failed.*no trace"):
+        post_falling(tmp_path, post)
+
+
+# A trip run at nominal runs, none at mismatch samples
+
+def test_nominal_run_or_mismatch_sample_from_the_seed():
+    assert mismatch_sample({"SIGNOFF_SEED": ""}) is False
+    assert mismatch_sample({"SIGNOFF_SEED": "7"}) is True
+    with pytest.raises(LevelwakeError, match="SIGNOFF_SEED is not set"):
+        mismatch_sample({})
+    for garbled in ("x", "-1", "1.5"):
+        with pytest.raises(LevelwakeError, match="whole number"):
+            mismatch_sample({"SIGNOFF_SEED": garbled})
+
+
+@pytest.fixture
+def quiet_bench(monkeypatch, tmp_path):
+    """The idle bench with its runs replaced by a quiet trace and 80 uV of noise; it lists its trip runs."""
+    trip_runs = []
+
+    def falling_here(folder):
+        trip_runs.append(folder)
+        return 3.3
+
+    monkeypatch.setattr(bench, "noise_figures", lambda folder: {"rms_uv": 80.0, "_amplitude": 1e-12})
+    monkeypatch.setattr(bench, "signoff_deck", lambda path, parameters=None: path)
+    monkeypatch.setattr(bench, "run", lambda folder, deck, outputs: (None, [Path(folder) / outputs[0]]))
+    monkeypatch.setattr(bench, "read_idle", lambda path: trace())
+    monkeypatch.setattr(bench, "falling_here", falling_here)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return trip_runs
+
+
+def test_nominal_run_measures_the_margin(quiet_bench, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert bench.main() == 0
+    printout = capsys.readouterr().out
+    print(printout, flush=True)
+    assert quiet_bench == [tmp_path / "trip"]
+    assert printed_figure(printout, "falling_mv") == pytest.approx(3.3)
+    assert printed_figure(printout, "margin_mv") == pytest.approx(3.3 - 2 - 0.48)
+
+
+def test_mismatch_sample_prints_no_margin(quiet_bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    assert bench.main() == 0
+    printout = capsys.readouterr().out
+    print(printout, flush=True)
+    assert quiet_bench == []
+    assert "margin not measured at mismatch sample 5" in printout
+    assert printed_figure(printout, "toggles") == 0
+    for name in ("falling_mv", "margin_mv"):
+        with pytest.raises(LevelwakeError, match="0 times"):
+            printed_figure(printout, name)
+
+
+def test_failed_trip_run_fails_the_bench(quiet_bench, monkeypatch, capsys):
+    def stopped(folder):
+        raise LevelwakeError(f"ngspice failed in {folder}")
+
+    monkeypatch.setattr(bench, "falling_here", stopped)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    print(captured.err, flush=True)
+    assert "ngspice failed" in captured.err
+    assert "margin_mv" not in captured.out

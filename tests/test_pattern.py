@@ -7,9 +7,12 @@ import pytest
 
 from levelwake import LevelwakeError
 from levelwake.bench.noise import worst
-from levelwake.bench.pattern import (BIT_S, check_force, MARGIN_RAMP_S, WORD_START_S, average, carrier_spans, clock_lines,
-                                     decode, envelope_points, force_current, frame, frame_start, grid_points,
-                                     margin_ramp, read_pattern, ripple, stop_time, word_bits)
+from levelwake.bench.pattern import (BIT_S, check_force, MARGIN_FROM_MV, MARGIN_RAMP_S, RAMP_LIMIT_MV, STEPS_PER_PERIOD,
+                                     WORD_START_S, average, carrier_spans, clock_lines, decode, envelope_points,
+                                     force_current, frame, frame_start, grid_points, margin_ramp, margin_window,
+                                     read_pattern, ripple, stop_time, word_bits)
+from levelwake.bench.rf import CARRIER_HZ
+from levelwake.bench.trips import read_trace
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORDED = ROOT / "tests" / "cases" / "wur_pattern_out.dat"
@@ -18,17 +21,17 @@ DELAY = 5e-6
 
 
 def ideal(bits, start, step=0.5e-6, delay=DELAY, change=None):
-    """A trace of (time, out, idd, vdd, difference, cd) that follows the bits after a delay."""
+    """A trace of (time, out, idd, vdd, difference, cd, g) that follows the bits after a delay."""
     rows = []
     stop = start + len(bits) * BIT_S
     for index in range(int(round(stop / step)) + 1):
         time = index * step
         position = (time - start - delay) / BIT_S
         level = bits[int(position)] if 0 <= position < len(bits) else 0
-        row = {"out": SUPPLY * level, "idd": 250e-9, "vdd": SUPPLY, "difference": 0.0, "cd": 1.1}
+        row = {"out": SUPPLY * level, "idd": 250e-9, "vdd": SUPPLY, "difference": 0.0, "cd": 1.1, "g": SUPPLY * level}
         if change:
             change(time, row)
-        rows.append((time, row["out"], row["idd"], row["vdd"], row["difference"], row["cd"]))
+        rows.append((time, row["out"], row["idd"], row["vdd"], row["difference"], row["cd"], row["g"]))
     return rows
 
 
@@ -38,7 +41,9 @@ def write(path, rows):
 
 
 def recorded_rows():
-    return read_pattern(RECORDED)
+    """The stored decoding, with out copied into the g column, which the stored trace predates and the
+    decoder does not read."""
+    return [row + (row[1],) for row in read_trace(RECORDED, 5)]
 
 
 def test_word_by_hand():
@@ -139,13 +144,22 @@ def test_edge_moved_just_either_side_of_the_sample():
 def test_garbled_or_missing_waveform_fails(tmp_path):
     with pytest.raises(LevelwakeError, match="missing"):
         read_pattern(tmp_path / "none.dat")
-    lines = RECORDED.read_text().splitlines()
+
+    # A trace of five vectors, without g, is refused
+    with pytest.raises(LevelwakeError, match="10 fields, not 12"):
+        read_pattern(RECORDED)
+
+    lines = write(tmp_path / "whole.dat", recorded_rows()).read_text().splitlines()
+    assert len(read_pattern(tmp_path / "whole.dat")) == len(lines)
     path = tmp_path / "garbled.dat"
     path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
     with pytest.raises(LevelwakeError, match="not numeric"):
         read_pattern(path)
     path.write_text("\n".join(lines[:40] + [" ".join(lines[40].split()[:-2])] + lines[41:]) + "\n")
     with pytest.raises(LevelwakeError, match="fields"):
+        read_pattern(path)
+    path.write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(LevelwakeError, match="fewer than three"):
         read_pattern(path)
 
 
@@ -234,28 +248,159 @@ def test_ripple_by_hand():
     assert found == pytest.approx(0.010, rel=0.02)
 
 
-def margin_rows(rise_mv, high_from_start=False):
-    """A margin run whose difference ramps from -8 mV to 0 and whose out rises where it reaches rise_mv."""
-    start, stop = MARGIN_RAMP_S
+STEP = 1 / (STEPS_PER_PERIOD * CARRIER_HZ)
+EDGE = 200e-9
+G_TO_OUT = 9e-6
+
+
+def edge(time, crossing):
+    """A rising edge through half the supply at crossing, EDGE long, so that the trace's linear
+    interpolation finds the crossing exactly."""
+    if crossing is None:
+        return 0.0
+    return SUPPLY * min(max((time - crossing) / EDGE + 0.5, 0.0), 1.0)
+
+
+def ramp_rise(rise_mv, low=MARGIN_FROM_MV):
+    """The time at which the difference ramped from low to 0 reaches rise_mv."""
+    begin, stop = MARGIN_RAMP_S
+    return begin + (rise_mv - low) / -low * (stop - begin)
+
+
+def margin_rows(rise_mv, low=MARGIN_FROM_MV, delay=G_TO_OUT, g_rises=True, out_rises=True, high_from_start=(),
+                kicks=()):
+    """A margin run on the bench's even step whose difference ramps from low to 0, whose g rises where the
+    difference reaches rise_mv and whose out follows after delay. Each kick is (start, end, mV) added to
+    the difference; high_from_start names the nodes held high throughout."""
+    begin, stop = MARGIN_RAMP_S
+    g_time = ramp_rise(rise_mv, low) if g_rises else None
+    out_time = ramp_rise(rise_mv, low) + delay if out_rises else None
     rows = []
-    for index in range(4001):
-        time = stop * index / 4000
-        difference = -8.0 if time < start else -8.0 + 8.0 * (time - start) / (stop - start)
-        high = high_from_start or (time >= start and difference >= rise_mv)
-        rows.append((time, SUPPLY * high, 250e-9, SUPPLY, difference * 1e-3, 1.0))
+    for index in range(int(round(stop / STEP)) + 1):
+        time = index * STEP
+        difference = low * (1 - min(max((time - begin) / (stop - begin), 0.0), 1.0))
+        difference += sum(size for first, last, size in kicks if first <= time <= last)
+        out = SUPPLY if "out" in high_from_start else edge(time, out_time)
+        g = SUPPLY if "g" in high_from_start else edge(time, g_time)
+        rows.append((time, out, 250e-9, SUPPLY, difference * 1e-3, 1.0, g))
     return rows
+
+
+def test_ramp_stays_under_its_limit_over_a_period():
+    # 6.5 mV in 400 us is 0.01625 mV a period, and the deepest trip seen is about -4.8 mV
+    change = -MARGIN_FROM_MV / ((MARGIN_RAMP_S[1] - MARGIN_RAMP_S[0]) * CARRIER_HZ)
+    print(f"ramp {change:.5f} mV a period", flush=True)
+    assert change < RAMP_LIMIT_MV and MARGIN_FROM_MV < -4.8 - 1.0
 
 
 def test_margin_by_hand():
     found = margin_ramp(margin_rows(-5.0))
     print(found, flush=True)
-    # out rises 5 mV against the signal; the average over the period before lags the ramp by half a period
+    # g rises 5 mV against the signal; the window ends up to a period before it, so it lags the ramp by
+    # half a period to one and a half
     assert found["margin_mv"] == pytest.approx(5.0 - 2.0, abs=0.03)
     assert margin_ramp(margin_rows(-2.05))["margin_mv"] > 0 > margin_ramp(margin_rows(-1.95))["margin_mv"]
 
 
+def test_window_is_the_last_whole_period_before_g():
+    assert margin_window(1065.3846e-6) == (pytest.approx(1064e-6), pytest.approx(1065e-6))
+    assert margin_window(1065e-6) == (pytest.approx(1064e-6), pytest.approx(1065e-6))
+    assert margin_window(1064.999e-6) == (pytest.approx(1063e-6), pytest.approx(1064e-6))
+
+    # g crosses at 1065.385 us, so the window is 1064 us to 1065 us, where the ramp stands at
+    # -6.5 + 0.01625 x 214.5 = -3.014375 mV on average
+    found = margin_ramp(margin_rows(-3.0))
+    print(found, flush=True)
+    assert found["g_rise_s"] == pytest.approx(ramp_rise(-3.0), abs=1e-12)
+    assert found["window_s"] == (pytest.approx(1064e-6), pytest.approx(1065e-6))
+    assert found["difference_mv"] == pytest.approx(-3.014375, abs=1e-9)
+    assert found["margin_mv"] == pytest.approx(1.014375, abs=1e-9)
+    assert found["ramp_mv"] == pytest.approx(0.01625, abs=1e-9)
+
+
+def test_kick_just_inside_and_just_outside_the_window():
+    plain = margin_ramp(margin_rows(-3.0))
+    end = plain["window_s"][1]
+
+    # A 1 mV kick on the last two points inside the window adds 125 ns x 1 mV over 1 us
+    inside = margin_ramp(margin_rows(-3.0, kicks=[(end - 150e-9, end - 30e-9, 1.0)]))
+    print("inside", inside, flush=True)
+    assert inside["margin_mv"] - plain["margin_mv"] == pytest.approx(-0.125, abs=1e-9)
+    assert inside["ramp_mv"] == plain["ramp_mv"]
+
+    # The same kick on the first two points after the window, before g crosses, leaves it alone
+    outside = margin_ramp(margin_rows(-3.0, kicks=[(end + 30e-9, end + 150e-9, 1.0)]))
+    print("outside", outside, flush=True)
+    assert plain["g_rise_s"] - end > 150e-9 + EDGE / 2
+    assert outside["margin_mv"] == plain["margin_mv"] and outside["ramp_mv"] == plain["ramp_mv"]
+
+    # A kick at out's rise moves the period before out, as the bench read it before, and not the margin
+    rise = plain["rise_s"]
+    late = margin_ramp(margin_rows(-3.0, kicks=[(rise - 0.5e-6, rise, 1.0)]))
+    print("at out", late, flush=True)
+    assert late["margin_mv"] == plain["margin_mv"]
+    assert late["margin_at_out_mv"] < plain["margin_at_out_mv"] - 0.4
+
+
+def test_delay_from_g_to_out_by_hand():
+    found = margin_ramp(margin_rows(-3.0, delay=9e-6))
+    print(f"g_to_out_us = {found['g_to_out_s'] * 1e6:.4f}", flush=True)
+    assert found["g_to_out_s"] == pytest.approx(9e-6, abs=1e-12)
+    assert found["rise_s"] == pytest.approx(ramp_rise(-3.0) + 9e-6, abs=1e-12)
+    assert margin_ramp(margin_rows(-3.0, delay=13e-6))["margin_mv"] == found["margin_mv"]
+
+
+def test_ramp_just_either_side_of_its_limit():
+    # 7.96 mV and 8.04 mV in 400 us are 0.0199 and 0.0201 mV a period
+    assert margin_ramp(margin_rows(-3.0, low=-7.96))["ramp_mv"] == pytest.approx(0.0199, abs=1e-9)
+    with pytest.raises(LevelwakeError, match="moves the difference by 0.0201 mV"):
+        margin_ramp(margin_rows(-3.0, low=-8.04))
+
+
+def test_g_just_either_side_of_twelve_periods_into_the_ramp():
+    # g at 862.5 us puts the window at 861 us and the ramp's periods at 860 us and 850 us, inside the
+    # ramp; at 861.5 us the earlier one would start at 849 us
+    found = margin_ramp(margin_rows(MARGIN_FROM_MV + 12.5 * 0.01625))
+    assert found["window_s"][0] == pytest.approx(861e-6)
+    with pytest.raises(LevelwakeError, match="under 12 carrier periods"):
+        margin_ramp(margin_rows(MARGIN_FROM_MV + 11.5 * 0.01625))
+
+
 def test_margin_ramp_that_cannot_measure_fails():
-    with pytest.raises(LevelwakeError, match="high at the start"):
-        margin_ramp(margin_rows(-5.0, high_from_start=True))
-    with pytest.raises(LevelwakeError, match="never rises"):
+    with pytest.raises(LevelwakeError, match="out is high at the start"):
+        margin_ramp(margin_rows(-5.0, high_from_start=("out", "g")))
+    with pytest.raises(LevelwakeError, match="g is high at the start"):
+        margin_ramp(margin_rows(-5.0, high_from_start=("g",)))
+    with pytest.raises(LevelwakeError, match="g never rises"):
         margin_ramp(margin_rows(+1.0))
+
+    # Out rising without g, out rising before g, and g rising without out
+    with pytest.raises(LevelwakeError, match="g never rises"):
+        margin_ramp(margin_rows(-3.0, g_rises=False))
+    with pytest.raises(LevelwakeError, match="before g rises"):
+        margin_ramp(margin_rows(-3.0, delay=-2e-6))
+    with pytest.raises(LevelwakeError, match="out never rises"):
+        margin_ramp(margin_rows(-3.0, out_rises=False))
+
+
+def test_short_or_garbled_margin_trace_fails(tmp_path):
+    rows = margin_rows(-3.0)
+
+    # Cut before the ramp, between g and out, and without the g column
+    with pytest.raises(LevelwakeError, match="does not hold"):
+        margin_ramp([row for row in rows if row[0] < 0.8e-3])
+    with pytest.raises(LevelwakeError, match="out never rises"):
+        margin_ramp([row for row in rows if row[0] < ramp_rise(-3.0) + 5e-6])
+    with pytest.raises(LevelwakeError, match="holds no g"):
+        margin_ramp([row[:6] for row in rows])
+
+    # Write it out whole, then garble a field and drop the g column of one line
+    lines = write(tmp_path / "margin.dat", rows).read_text().splitlines()
+    assert margin_ramp(read_pattern(tmp_path / "margin.dat"))["margin_mv"] == margin_ramp(rows)["margin_mv"]
+    path = tmp_path / "garbled.dat"
+    path.write_text("\n".join(lines[:9000] + [lines[9000].replace("e", "x", 1)] + lines[9001:]) + "\n")
+    with pytest.raises(LevelwakeError, match="not numeric"):
+        read_pattern(path)
+    path.write_text("\n".join(lines[:9000] + [" ".join(lines[9000].split()[:-2])] + lines[9001:]) + "\n")
+    with pytest.raises(LevelwakeError, match="fields"):
+        read_pattern(path)

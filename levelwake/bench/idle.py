@@ -1,9 +1,10 @@
 """Idle measurement of wur: toggles, supply current and margin over 32 bit times with no RF."""
 
-import csv
 import math
+import os
 import re
-import tomllib
+import subprocess
+import sys
 from pathlib import Path
 
 from levelwake import LevelwakeError
@@ -12,10 +13,6 @@ from levelwake.bench.trips import read_trace
 WINDOW_S = (1.01e-3, 4.21e-3)
 OFFSET_LIMIT_MV = 2.0
 NOISE_SIGMAS = 6
-FALLING_TABLE = Path("benches/wur_falling.csv")
-SPECIFICATION = Path("signoff/wur.limits.toml")
-NAMED = ("process", "res", "cap", "hbt")
-NUMBERED = ("vdd", "temp")
 
 # A third of the least supply current of a started block over the corners (150 nA at slow_cold in the
 # start-up bench); a block below it has a dead reference
@@ -54,61 +51,6 @@ def margin_mv(falling_mv, noise_rms_uv):
     return falling_mv - OFFSET_LIMIT_MV - NOISE_SIGMAS * noise_rms_uv / 1000
 
 
-def read_falling(corner, path=FALLING_TABLE):
-    """The nominal falling trip of a corner at its own temperature, from the committed table."""
-    path = Path(path)
-    if not path.is_file():
-        raise LevelwakeError(f"the falling-trip table {path} is missing; run make vth")
-    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    found = {}
-    for row in csv.DictReader(rows):
-        try:
-            found[row["corner"]] = float(row["falling_mv"])
-        except (KeyError, TypeError, ValueError):
-            raise LevelwakeError(f"{path} has a garbled row {row!r}") from None
-    if corner not in found:
-        raise LevelwakeError(f"{path} has no falling trip for the corner {corner!r}")
-    return found[corner]
-
-
-def read_conditions(environment):
-    """The process, passives, supply and temperature of a run, from signoff's SIGNOFF_* variables."""
-    found = {}
-    for name in NAMED + NUMBERED:
-        key = f"SIGNOFF_{name.upper()}"
-        value = environment.get(key, "").strip()
-        if not value:
-            raise LevelwakeError(f"{key} is not set: run this bench from signoff")
-        if name in NUMBERED:
-            try:
-                value = float(value)
-            except ValueError:
-                raise LevelwakeError(f"{key}={value!r} is not a number") from None
-            if not math.isfinite(value):
-                raise LevelwakeError(f"{key}={value!r} is not a number")
-        found[name] = value
-    return found
-
-
-def table_corner(conditions, path=SPECIFICATION):
-    """The name of the specification's corner with exactly these conditions, or None for any other point."""
-    path = Path(path)
-    if not path.is_file():
-        raise LevelwakeError(f"the specification {path} is missing")
-    corners = tomllib.loads(path.read_text()).get("corner", [])
-    if not corners:
-        raise LevelwakeError(f"{path} names no corner")
-    for corner in corners:
-        try:
-            same = all(str(corner[name]) == conditions[name] for name in NAMED) and all(
-                math.isclose(float(corner[name]), conditions[name], rel_tol=1e-9, abs_tol=1e-9) for name in NUMBERED)
-        except (KeyError, TypeError, ValueError):
-            raise LevelwakeError(f"{path} has a garbled corner {corner!r}") from None
-        if same:
-            return corner["name"]
-    return None
-
-
 def printed_figure(text, name):
     """A figure that a bench printed exactly once as 'name = number'."""
     values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
@@ -121,3 +63,27 @@ def printed_figure(text, name):
     if not math.isfinite(value):
         raise LevelwakeError(f"{name} = {values[0]!r} is not a number")
     return value
+
+
+def mismatch_sample(environment):
+    """Whether a run is a mismatch sample: signoff sets SIGNOFF_SEED to the sample's number there and leaves
+    it empty at a nominal run."""
+    if "SIGNOFF_SEED" not in environment:
+        raise LevelwakeError("SIGNOFF_SEED is not set: run this bench from signoff")
+    seed = environment["SIGNOFF_SEED"].strip()
+    if not seed:
+        return False
+    if not seed.isdigit():
+        raise LevelwakeError(f"SIGNOFF_SEED={seed!r} is neither empty nor a whole number")
+    return True
+
+
+def post_falling(folder, post):
+    """The falling trip that the offset post script prints for the finished run in folder, without the offset
+    against VTH."""
+    result = subprocess.run([sys.executable, str(post)], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder), WUR_VTH="none"))
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LevelwakeError(f"{post} failed in {folder}: {result.stderr.strip()}")
+    return printed_figure(result.stdout, "falling_mv")

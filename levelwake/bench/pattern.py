@@ -1,5 +1,6 @@
 """Pattern measurement of wur: the OOK word on the simulation carrier, its decoding, ripple and margin."""
 
+import math
 from pathlib import Path
 
 import numpy
@@ -32,11 +33,17 @@ STEPS_PER_PERIOD = 16
 GRID_PER_PERIOD = 3
 
 # Margin run: no noise, a steady carrier, the forced difference ramped from far against the signal
-# towards zero; out must rise on the way
+# towards zero; g and then out must rise on the way
 MARGIN_FORCE_S = 0.81e-3
 MARGIN_CARRIER_S = 0.83e-3
 MARGIN_RAMP_S = (0.85e-3, 1.25e-3)
-MARGIN_FROM_MV = -8.0
+
+# Start the ramp at -6.5 mV, 1.7 mV beyond the deepest trip seen at any corner (about -4.8 mV), so that
+# g starts low everywhere. The ramp then moves the difference by 0.016 mV over a carrier period, under
+# the 0.02 mV allowed over the margin window.
+MARGIN_FROM_MV = -6.5
+RAMP_LIMIT_MV = 0.02
+RAMP_SPAN_PERIODS = 10
 OFFSET_LIMIT_MV = 2.0
 FORCED_MV = 2.0
 FORCE_TOLERANCE_MV = 0.1
@@ -127,32 +134,38 @@ def force_current(target_mv, nominal_mv, transfer_ohm):
     return -(target_mv - nominal_mv) * 1e-3 / transfer_ohm
 
 
+OUT = 1
+G = 6
+
+
 def read_pattern(path):
-    """Rows of (time, out, idd, vdd, difference, cd) from the bench's wrdata file."""
-    return read_trace(path, 5)
+    """Rows of (time, out, idd, vdd, difference, cd, g) from the bench's wrdata file."""
+    return read_trace(path, 6)
 
 
-def level_crossings(rows, start, stop):
-    """Times at which out crosses half the supply between start and stop, with their sense."""
+def level_crossings(rows, start, stop, column=OUT):
+    """Times at which a node (out unless told) crosses half the supply between start and stop, with their
+    sense."""
     found = []
     for before, after in zip(rows, rows[1:]):
         if after[0] <= start or before[0] > stop:
             continue
-        high0, high1 = before[1] - before[3] / 2, after[1] - after[3] / 2
+        high0, high1 = before[column] - before[3] / 2, after[column] - after[3] / 2
         if (high0 < 0) != (high1 < 0):
             fraction = high0 / (high0 - high1)
             found.append((before[0] + fraction * (after[0] - before[0]), high1 > high0))
     return found
 
 
-def level_at(rows, time):
-    """Whether out is above half the supply at a time, from the last point at or before it."""
+def level_at(rows, time, column=OUT):
+    """Whether a node (out unless told) is above half the supply at a time, from the last point at or
+    before it."""
     times = [row[0] for row in rows]
     index = numpy.searchsorted(times, time, side="right") - 1
     if index < 0 or time > times[-1]:
         raise LevelwakeError(f"the trace does not hold {time:g} s")
     row = rows[index]
-    return int(row[1] > row[3] / 2)
+    return int(row[column] > row[3] / 2)
 
 
 def decode(rows, bits, start, bit=BIT_S, fraction=SAMPLE_FRACTION):
@@ -210,19 +223,62 @@ def ripple(rows, bits, start, bit=BIT_S, carrier=CARRIER_HZ, column=5):
     return worst
 
 
-def margin_ramp(rows, start=MARGIN_RAMP_S[0], carrier=CARRIER_HZ):
-    """The probed difference, averaged over the carrier period before it, at which out first rises in
-    the ramp, and the signal margin: that difference against the signal, less the offset limit."""
-    if level_at(rows, start):
-        raise LevelwakeError(f"out is high at the start of the margin ramp, {start:g} s, so the ramp does not "
-                             "reach far enough against the signal")
-    rising = [time for time, up in level_crossings(rows, start, rows[-1][0]) if up]
-    if not rising:
-        raise LevelwakeError("out never rises in the margin ramp: the signal does not reach the trip even with "
-                             "no forced difference")
-    time = rising[0]
-    difference = average(rows, 4, time - 1 / carrier, time) * 1e3
-    return {"rise_s": time, "difference_mv": difference, "margin_mv": -difference - OFFSET_LIMIT_MV}
+def margin_window(crossing, carrier=CARRIER_HZ):
+    """(begin, end) of the last whole carrier period that ends at or before a crossing. The carrier's
+    phase is fixed from t = 0, so its periods start at whole multiples of 1 / carrier."""
+    period = 1 / carrier
+    end = math.floor(crossing * carrier + 1e-6) * period
+    return end - period, end
+
+
+def margin_ramp(rows, start=MARGIN_RAMP_S[0], carrier=CARRIER_HZ, span=RAMP_SPAN_PERIODS, limit=RAMP_LIMIT_MV):
+    """The signal margin from the margin run.
+
+    The probed difference is averaged over the last whole carrier period before g first rises through
+    half the supply, well ahead of the kick that out's edge gives it, and taken against the signal less
+    the offset limit. The ramp's change over a period is read from the period before the window against the
+    one span periods before that, so the window's own content does not enter it, and must stay under
+    limit."""
+    if len(rows[0]) <= G:
+        raise LevelwakeError(f"the margin trace has {len(rows[0]) - 1} columns and holds no g")
+    for name, column in (("out", OUT), ("g", G)):
+        if level_at(rows, start, column):
+            raise LevelwakeError(f"{name} is high at the start of the margin ramp, {start:g} s, so the ramp does "
+                                 "not reach far enough against the signal")
+
+    # Find g's rising crossing, then out's after it
+    stop = rows[-1][0]
+    g_rising = [time for time, up in level_crossings(rows, start, stop, G) if up]
+    if not g_rising:
+        raise LevelwakeError("g never rises in the margin ramp: the signal does not reach the trip even with no "
+                             "forced difference, or the trace ends too soon")
+    g_time = g_rising[0]
+    out_rising = [time for time, up in level_crossings(rows, start, stop) if up]
+    if not out_rising:
+        raise LevelwakeError(f"out never rises in the margin ramp, though g rises at {g_time:g} s")
+    out_time = out_rising[0]
+    if out_time <= g_time:
+        raise LevelwakeError(f"out rises at {out_time:g} s, before g rises at {g_time:g} s, in the margin ramp")
+
+    # Average over the window, then over two periods before it for the ramp
+    period = 1 / carrier
+    begin, end = margin_window(g_time, carrier)
+    if begin - (span + 1) * period < start * (1 - 1e-9):
+        raise LevelwakeError(f"g rises at {g_time:g} s, under {span + 2} carrier periods into the margin ramp, "
+                             "so the ramp does not reach far enough against the signal")
+    difference = average(rows, 4, begin, end)
+    ramp = average(rows, 4, begin - period, begin) - average(rows, 4, begin - (span + 1) * period,
+                                                             begin - span * period)
+    ramp_mv = ramp / span * 1e3
+    if not abs(ramp_mv) < limit:
+        raise LevelwakeError(f"the ramp moves the difference by {ramp_mv:.4f} mV over the margin window, not "
+                             f"under {limit:g} mV")
+
+    # Read the period before out's rise too, which holds the kick
+    at_out = average(rows, 4, out_time - period, out_time) * 1e3
+    return {"rise_s": out_time, "g_rise_s": g_time, "g_to_out_s": out_time - g_time, "window_s": (begin, end),
+            "difference_mv": difference * 1e3, "ramp_mv": ramp_mv, "margin_mv": -difference * 1e3 - OFFSET_LIMIT_MV,
+            "margin_at_out_mv": -at_out - OFFSET_LIMIT_MV}
 
 
 def ramp_points(nominal_mv, transfer_ohm, force_at=MARGIN_FORCE_S, ramp=MARGIN_RAMP_S, low=MARGIN_FROM_MV):
@@ -252,6 +308,7 @@ def margin_lines(nominal_mv, transfer_ohm):
     stop = MARGIN_RAMP_S[1]
     return {"venv": f"venv env 0 {pwl(margin_envelope())}", **clock_lines(),
             "inoise": "inoise 0 br dc 0",
+            ".option": "* default solver: ngspice-45 corrupted its heap under KLU with the XSPICE clock",
             "iforce": f"iforce 0 br {pwl(ramp_points(nominal_mv, transfer_ohm))}",
             "tran": f"tran 0.1u {stop:.6g} 0 2u"}, stop
 
@@ -318,6 +375,10 @@ def run_pattern(folder, power_dbm, every_decoding=True, margin=True):
         _, (trace,) = run(Path(folder) / "margin", signoff_deck(DECK, dict(parameters, na=0), lines),
                           ["pattern.dat"])
         found = margin_ramp(reaches(read_pattern(trace), stop, "the margin run"))
+        print(f"g_to_out_us = {found['g_to_out_s'] * 1e6:.3f}")
+        print(f"margin_window_us = {found['window_s'][0] * 1e6:.3f}")
+        print(f"margin_ramp_mv = {found['ramp_mv']:.5f}")
+        print(f"margin_at_out_mv = {found['margin_at_out_mv']:.5f}")
         print(f"margin_difference_mv = {found['difference_mv']:.5f}")
         print(f"margin_mv = {found['margin_mv']:.5f}")
     return results

@@ -1,20 +1,17 @@
-"""Write the nominal threshold VTH(T) of wur and the falling trip of each corner from its offset bench."""
+"""Write the nominal threshold VTH(T) of wur from its offset bench."""
 
 import argparse
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from levelwake import LevelwakeError
-from levelwake.bench.idle import FALLING_TABLE
 from levelwake.bench.trips import VTH_TABLE, threshold_mv
 from levelwake.signoff_sim import signoff_sim
 
 TEMPS = (0, 27, 60)
 CONFIG = "signoff/wur.toml"
-LIMITS = "signoff/wur.limits.toml"
 
 
 def read_trip(folder, temp, name="rising_mv", corner="typical"):
@@ -36,22 +33,6 @@ def read_rising(folder, temps):
     return {temp: read_trip(folder, temp) for temp in temps}
 
 
-def corner_temps(path=LIMITS):
-    """Each corner's own temperature, from the specification."""
-    corners = tomllib.loads(Path(path).read_text()).get("corner", [])
-    if not corners:
-        raise LevelwakeError(f"{path} names no corner")
-    return {corner["name"]: corner["temp"] for corner in corners}
-
-
-def falling_text(found, temps, command):
-    lines = [f"# Nominal falling trip of wur at each corner and its own temperature, written by {command}",
-             "# from signoff sim of benches/wur_offset.sp on the schematic; do not edit by hand",
-             "corner,temp_c,falling_mv"]
-    lines += [f"{corner},{temps[corner]:g},{found[corner]:.4f}" for corner in temps]
-    return "\n".join(lines) + "\n"
-
-
 def table_text(found, command):
     lines = [f"# Nominal rising trip of wur at the typical corner, written by {command}",
              "# from signoff sim of benches/wur_offset.sp on the schematic; do not edit by hand",
@@ -63,27 +44,20 @@ def table_text(found, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m levelwake.bench.vth")
     parser.add_argument("--out", default=str(VTH_TABLE))
-    parser.add_argument("--falling", default=str(FALLING_TABLE))
     args = parser.parse_args(argv)
     try:
         os.environ["WUR_VTH"] = "none"
-        temps = corner_temps()
-        every = sorted(set(TEMPS) | set(temps.values()))
-        signoff_sim([CONFIG, "offset", "--schematic", "--samples", "0", "--at",
-                     "temp=" + ",".join(f"{temp:g}" for temp in every)])
+        signoff_sim([CONFIG, "offset", "--schematic", "--samples", "0", "--corner", "typical", "--at",
+                     "temp=" + ",".join(f"{temp:g}" for temp in TEMPS)])
         folder = Path("build/signoff") / f"{Path(CONFIG).stem}.sim.offset" / "spec" / "offset"
         found = read_rising(folder, TEMPS)
-        falling = {corner: read_trip(folder, temp, "falling_mv", corner) for corner, temp in temps.items()}
     except LevelwakeError as error:
         print(f"levelwake.bench.vth: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(table_text(found, "python -m levelwake.bench.vth"))
-    Path(args.falling).write_text(falling_text(falling, temps, "python -m levelwake.bench.vth"))
-    for corner, temp in temps.items():
-        print(f"falling trip at {corner}, {temp:g} degC: {falling[corner]:.4f} mV")
     for temp in TEMPS:
         print(f"VTH at {temp} degC: {found[temp]:.4f} mV against VT ln k = {threshold_mv(temp):.4f} mV")
-    print(f"vth: wrote {args.out} and {args.falling}")
+    print(f"vth: wrote {args.out}")
     return 0
 
 

@@ -51,7 +51,7 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 | `make wur` | Builds the block's primitives into `build/wur/` and netlists `schematics/wur.sch` with xschem into `build/wur.spice`. |
 | `make signoff-wur` | Runs `signoff run signoff/wur.toml` on the schematic. |
 | `make layout-wur` | Builds the block's layout `build/wur.gds`, runs the matching check on its `wur_pair` cell and runs `signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex`. |
-| `make vth` | Runs the offset bench nominally at every corner at 0, 27 and 60 degC, and rewrites `benches/wur_vth.csv` (the typical corner's rising trips) and `benches/wur_falling.csv` (each corner's falling trip at its own temperature). |
+| `make vth` | Runs the offset bench nominally on the schematic at the typical corner at 0, 27 and 60 degC, and rewrites `benches/wur_vth.csv`, the rising trips that the offset row subtracts as VTH(T). |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off, then `make compare` and `make sizing`. |
 | `make compare` | Simulates each primitive bench at the typical corner on the extracted netlist and on the schematic, and compares both with a hand calculation from the kit's sheet values. |
@@ -263,7 +263,7 @@ The table is from the build of the layout issue. `make layout-wur` runs the matc
 
 The noise bench (`benches/wur_noise.py`, a signoff command that runs `benches/wur_noise.sp` and `benches/wur_noise_tran.sp`) takes the operating point with no RF, where cd sits near vdd and the first stage's gain from v(bd) - v(br) to cd is about 6. `.noise` gives the noise at cd from every device, and `.ac` with a test current at br gives that gain and the transfer from a current at br to v(bd) - v(br). The noise referred to the input is integrated from 312.5 Hz (the inverse of 32 bit times) up to the first stage's 3 dB bandwidth, and a white noise current at br (a trrandom source, Gaussian with a new sample every 2 us, because a trnoise source draws differently in every run and trrandom follows the run's seed) is sized to give the same rms through that transfer. A transient with only that source then reads the rms of v(bd) - v(br) over the same band from its spectrum, and `noise.ratio` is that rms over the `.noise` one. `levelwake/bench/noise.py` holds the arithmetic. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the collector shot noise of the pair is 75 nV/rtHz against 73 nV/rtHz by hand (`tests/test_noise.py`); the mirror in triode, the cascodes and the bias make up the rest.
 
-The idle bench (`benches/wur_idle.py` with `benches/wur_idle.sp`) sizes the same noise current from its own corner and sample, starts the block from the 10 us ramp, allows 1 ms for start-up and then runs 32 bit times with the RF source at 0 V. `levelwake/bench/idle.py` prints `idd_ua`, the mean supply current over the 32 bit times, and `toggles`, which counts every crossing of out through half the supply and adds one when out is high at any point and one when the supply current is under 50 nA, which only a dead reference draws. `margin_mv` is the corner's falling trip less 2 mV and six times the rms input noise. The falling trips come from `benches/wur_falling.csv`, which `make vth` writes from the offset bench at each corner and its own temperature.
+The idle bench (`benches/wur_idle.py` with `benches/wur_idle.sp`) sizes the same noise current from its own corner and sample, starts the block from the 10 us ramp, allows 1 ms for start-up and then runs 32 bit times with the RF source at 0 V. `levelwake/bench/idle.py` prints `idd_ua`, the mean supply current over the 32 bit times, and `toggles`, which counts every crossing of out through half the supply and adds one when out is high at any point and one when the supply current is under 50 nA, which only a dead reference draws. `margin_mv` is the falling trip less 2 mV and six times the rms input noise. The bench finds the falling trip by running `benches/wur_offset.sp` and its post script on the netlist and at the corner that it was given (the `trip` folder of its run), so on the extracted netlist the margin rests on that netlist's own trip. At a mismatch sample the trip run is left out and the bench prints that the margin was not measured, because the `idle_margin` row judges only the nominal runs.
 
 | Corner | Input noise (uV rms) | Idle current (uA) | Toggles | Idle margin (mV) |
 |---|---|---|---|---|

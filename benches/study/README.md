@@ -14,4 +14,4 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `wur_rf_reference.sp`, run by `wur_rf_reference.py` | Does a 2.4 GHz transient of wur at -25 dBm, and the same netlist on the simulation carrier at the pattern bench's derated amplitude, agree with the carrier bench within 0.2 mV at the typical corner? Which carrier gives the larger shift, and does reltol = 1e-6 move the 2.4 GHz figure by less than 0.1 mV against 1e-5? | Both carriers miss the bench by about 0.46 mV, and the simulation carrier gives the smaller shift, so the pattern bench's 0.5 dB derating is conservative at this corner. The figure is VT ln of the driven over the replica collector current, each averaged over windows of whole carrier periods (0.5 us at 2.4 GHz, 1 us at 1 MHz), less its value at .op. A run counts as settled when its last window lies within 0.01 mV of the window 2 us before it. At 2.4 GHz the run of 2,400,000 points at reltol = 1e-5 settles at 8.0976 mV in its last window (47.0 us to 47.5 us), where it moved by 0.0001 mV over 2 us, 0.460 mV under shift_rf_mv = 8.5572. Its windows up to 19.5 us equal those of the shorter run at the same tolerance to the fifth decimal. The two shorter runs of 1,000,000 points end at 8.0475 mV at reltol = 1e-5 and 8.0426 mV at 1e-6 (19.0 us to 19.5 us), so the tighter tolerance moves the figure by 0.005 mV. They were still rising by 0.023 mV over their last 2 us, and the figure rose with a time constant of about 6 us while v(bd) - v(br) recovered from -0.36 mV to -0.079 mV, once cxd had stopped falling. On the simulation carrier the source is 33.576 mV peak open circuit (-25 dBm less 0.5 dB), which the deck's .ac turns into 29.774 mV on the junction and shift_sim_mv = 7.9482, the carrier bench's figure. The window from 57 us to 58 us gives 7.4953 mV, 0.453 mV under the bench, and half the step (2.5 ns) moves it by 0.00004 mV. The simulation carrier is 0.602 mV under the settled 2.4 GHz figure. Inverting VT ln I0(A/VT) on both figures gives 0.140 dB as the derating at which they would agree, so the pattern bench keeps about 0.36 dB in hand, and a run at 0.172 dB gave 8.0421 mV. Both carriers miss VT ln I0(A/VT) by about the same amount, because the law leaves out what they share. The kit's npn13G2 rectifies less than an ideal junction (a DC curve of one unit at the block's bias, ideality 1.023, gave 8.20 mV at 30.98 mV in a scratch run of the first session), and the collectors that fall after the comparator decides pull bd down through the driven units' base-collector capacitance. In 25 ns runs of that session, on build/wur.spice sha256 07860f5050a7, steps of 10 ps and 5 ps moved the 2.4 GHz figure by 0.005 mV and 0.007 mV, and gear integration at 5 ps by 0.006 mV. `wur_rf_reference.csv` holds every figure and is written by `--post`. `tests/test_rf_reference.py` reads it, keeps the 0.2 mV comparison as an expected failure and requires the judged runs to be settled and the simulation carrier to lie under 2.4 GHz. Every run used ngspice-45 on build/wur.spice, sha256 b3c7b48dd68c, built from 59297b4 with the pulse filter on gb, at the typical corner and 27 degC, one thread each. At 2.4 GHz, `wur_rf_reference.py --points 1000000 --tag s20_` ran 1,000,000 points to 20.0 us at most 20 ps a step (20.8 points a period) at reltol = 1e-5 and 1e-6 on cores 6 and 7 in 2,397 s and 2,418 s, and `wur_rf_reference.py --tolerance 1e-5 --points 2400000 --tag s50_` ran 2,400,000 points to 48.0 us on core 6 in 6,403 s. On the simulation carrier, `wur_rf_reference.py --carrier sim --tag s20_` ran 12,000 points to 60 us at most 5 ns a step (200 points a period) at reltol = 1e-5 on core 5 in 29 s, the same with `--step 2.5n` ran 24,000 points in 58 s, and with `--derating 0.172` in 35 s. `wur_rf_reference.py --post --tag s20_ --settle-tag s50_` read them with the carrier bench's figures from `signoff sim signoff/wur.toml carrier --corner typical --schematic` and wrote the table. |
 | `wur_pattern_convergence.py` | Do the pattern bench's errors and margin stay the same at half the step and a tenfold tighter tolerance? | No. On the pulse filter of the stop issue's second session (run on the netlist of that change's `make signoff-wur`, 19 min 38 s on six cores) every decoding gave 0 errors as in sign-off, and margin_mv moved from 1.741 to 1.739 mV (typical), 2.389 to 2.299 mV (slow_cold), 0.665 to 0.678 mV (slow_hot), 0.838 to 0.799 mV (fast_hot) and 2.568 to 2.795 mV (fast_cold), so only fast_cold misses the 0.1 mV allowed. The figures that follow are from the carrier issue. The script runs the three decodings and the margin run of every corner again on the header and netlist of the last `signoff run signoff/wur.toml`, with six breakpoints a carrier period instead of three in the decodings, 32 clock steps a period instead of 16 in the margin run, a 1 us step limit instead of 2 us and reltol = 1e-4, and compares with that run's figures. The -2 mV decoding gave 12 errors at fast_cold (0 in sign-off) and 18 at fast_hot (2 in sign-off), all extra transitions of out at the rising edges, and every other decoding gave 0 as in sign-off. margin_mv moved from 2.142 to 1.915 mV (typical), 2.528 to 2.725 mV (slow_cold), 0.716 to 0.902 mV (slow_hot), 2.075 to 2.392 mV (fast_hot) and 2.798 to 2.914 mV (fast_cold), against 0.1 mV allowed. In scratch runs of the -2 mV decoding with one change at a time, six breakpoints a period alone gave 0 errors at fast_cold and 14 at fast_hot, and reltol = 1e-4 alone gave 12 and 18. A decoding took 63,500 to 103,700 points against 28,500 to 37,000 in sign-off (run with ngspice-45 at the carrier issue on the block of its sign-off runs, 41 min on six cores). |
 | `wur_pair_stop.py`, with `wur_pair_stop/run.sp` and `wur_pair_stop/cells.spice` | Why did 5 of 240 held-out offset runs stop on a time step too small at the pair's xa1, and does the netlist mend hold on the sample that stopped first? | The gain stage caused it, and the mend holds. `run.sp` and `cells.spice` are the deck and the block's cells that `signoff sim signoff/wur.toml offset --samples 120 --seed 231223 --corner typical --at temp=0,60 --schematic` wrote for sample 312230017 at 0 °C on the block before the mend, kept unchanged. The script moves the kit's paths to `PDK_ROOT`, writes the lines of signoff's start-up file for the kit (without its source path) and runs the deck twice. The block as built must stop within 0.1 ms of 19.342 ms on xdut.xpair.xa1. The block with the mend (a 2 um by 2 um MIM from g to vss, m7a and m7b at L 1.2 um) must reach 63 ms. Any other outcome, a missing or garbled log or a short offset.dat fails it (`tests/test_pair_stop.py`, which also runs it). With ngspice-45 at the stop issue both runs did as required, in 4 s and 9 s. The mend does not hold on every sample: with another seed, 2 of 240 offset runs still stopped (finding 17). The cause is given in finding 17 of `doc/design_review.rst`. The trapping of the first invalid floating-point operation was a scratch run and was not kept. |
-| `wur_crossings.py`, with `signoff/wur_crossings.toml` | Does any crossing of the plan's corners stop the block or miss a row: slow and cold at 1.32 V, fast and hot at 1.08 V, typical at 0 °C and 60 °C, sf and fs, and ss with bcs passives and ff with wcs passives at 0 °C and 60 °C? | No. Every bench that gives a row's figure (pattern, idle, noise, startup, offset at its nominal trip, carrier) ran once at each of the ten crossings on the schematic of 44823dd, and all 100 figures met their limits with no run stopped, so no crossing is kept as a corner. The closest were signal_margin 0.596 mV at ss with bcs at 60 °C (0.665 mV at slow_hot in sign-off), idle_margin 0.614 mV and carrier ratio 1.050 at slow_cold at 1.32 V, start-up 539 us at slow_cold at 1.32 V and supply current 0.457 uA at fast_hot at 1.08 V. The table is `doc/crossings.rst`, which the script writes (18 min on five cores). At a point that is not a locked corner the idle bench finds its falling trip by running the offset deck itself, because `benches/wur_falling.csv` holds only the locked corners. `tests/test_crossings.py` tests the reading and judging. |
+| `wur_crossings.py`, with `signoff/wur_crossings.toml` | Does any crossing of the plan's corners stop the block or miss a row: slow and cold at 1.32 V, fast and hot at 1.08 V, typical at 0 °C and 60 °C, sf and fs, and ss with bcs passives and ff with wcs passives at 0 °C and 60 °C? | No. Every bench that gives a row's figure (pattern, idle, noise, startup, offset at its nominal trip, carrier) ran once at each of the ten crossings on the schematic of 44823dd, and all 100 figures met their limits with no run stopped, so no crossing is kept as a corner. The closest were signal_margin 0.596 mV at ss with bcs at 60 °C (0.665 mV at slow_hot in sign-off), idle_margin 0.614 mV and carrier ratio 1.050 at slow_cold at 1.32 V, start-up 539 us at slow_cold at 1.32 V and supply current 0.457 uA at fast_hot at 1.08 V. The table is `doc/crossings.rst`, which the script writes (18 min on five cores). At that issue the idle bench read the falling trips of the locked corners from a table of schematic runs and ran the offset deck itself only at a crossing. It now runs the offset deck at every nominal run. `tests/test_crossings.py` tests the reading and judging. |
