@@ -404,3 +404,15 @@ def test_short_or_garbled_margin_trace_fails(tmp_path):
     path.write_text("\n".join(lines[:9000] + [" ".join(lines[9000].split()[:-2])] + lines[9001:]) + "\n")
     with pytest.raises(LevelwakeError, match="fields"):
         read_pattern(path)
+
+
+def test_decoding_force_comes_on_after_the_supply_ramp():
+    from levelwake.bench.pattern import FORCE_ON_S, decoding_lines
+    lines, stop = decoding_lines(frame(), -3.14e-9)
+    print(lines["iforce"], flush=True)
+    numbers = [float(word) for word in lines["iforce"].split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == (pytest.approx(FORCE_ON_S[0]), 0.0)
+    assert points[-1] == (pytest.approx(FORCE_ON_S[1]), pytest.approx(-3.14e-9))
+    assert FORCE_ON_S[0] >= 10e-6 and FORCE_ON_S[1] < frame_start() < stop

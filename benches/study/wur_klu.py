@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from levelwake import LevelwakeError  # noqa: E402
 from levelwake.bench import pattern  # noqa: E402
 from levelwake.bench.trips import reaches  # noqa: E402
+from levelwake.kit import kit_root  # noqa: E402
 from levelwake.ngspice import check_log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -97,7 +98,8 @@ def run_case(job):
         (folder / stale).unlink(missing_ok=True)
 
     # Run as signoff ran it: its .spiceinit, one thread
-    environment = dict(os.environ, HOME=str((SIGNOFF_RUN / "spice").resolve()), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, HOME=str((SIGNOFF_RUN / "spice").resolve()), OMP_NUM_THREADS="1",
+                       PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
     print(f"klu study: {source} on the {solver} solver", flush=True)
     started = time.time()
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True,

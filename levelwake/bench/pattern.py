@@ -24,6 +24,10 @@ TRAIL_BITS = 1
 WORD_START_S = 1.01e-3
 EDGE_S = 1e-9
 
+# A decoding's force at br comes on after the 10 us supply ramp. Under KLU the operating point at 0 V of
+# supply with a current already forced into br failed at slow_hot (timestep too small at the initial point).
+FORCE_ON_S = (10e-6, 20e-6)
+
 # The margin run steps 16 times a carrier period while the carrier is on, on the edges of a square-wave
 # clock that is all but stopped while it is off. The clock's edges are XSPICE breakpoints, which make
 # ngspice reject about one step in eight and take 70,000 to 95,000 points for a decoding, so the
@@ -300,7 +304,7 @@ def decoding_lines(bits, force):
     return {"venv": f"venv env 0 {pwl(envelope_points(bits, start))}",
             "vgrid": f"vgrid grid 0 {pwl(grid_points(carrier_spans(bits, start)))}",
             "agrid": "* no step clock: an XSPICE element, even a stopped one, nearly doubles the points of a decoding",
-            "iforce": f"iforce 0 br dc {force:.6g}",
+            "iforce": f"iforce 0 br {pwl([(0.0, 0.0), (FORCE_ON_S[0], 0.0), (FORCE_ON_S[1], force)])}",
             "tran": f"tran 0.1u {stop:.6g} 0 2u"}, stop
 
 
