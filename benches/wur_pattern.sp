@@ -10,13 +10,10 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 venv env 0 pwl(0 0 1 0)
 brf rfs 0 v = {amp}*sin(6.283185307179586*{fc}*time)*v(env)
 rrf rfs rf 50
-* Step control while the carrier is on: the decodings use the breakpoints of vgrid and leave agrid
-* out, the margin run the even edges of the clock agrid
+* Step control while the carrier is on: the decodings take the breakpoints of vgrid, and the margin run
+* holds its step to a 16th of a carrier period on its tran card
 vgrid grid 0 pwl(0 0 1 0)
 rgrid grid 0 1k
-agrid 0 clk clock
-.model clock square(cntl_array=[0 1] freq_array=[1e-9 4e6] out_low=0 out_high=1 duty_cycle=0.5 rise_time=62.5n fall_time=62.5n)
-rclk clk 0 1k
 iforce 0 br pwl(0 0 1 0)
 inoise 0 br dc 0 trrandom(2 {nt} 0 {na} 0)
 xdut rf out br vdd 0 wur

@@ -179,3 +179,67 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
      - The simulation carrier is judged by formula only.
      - ``benches/study/wur_rf_reference.py``; settled transients at 2.4 GHz and on the simulation carrier.
      - Run once outside CI at the offset issue, and missed (``levelwake:miss:rf_reference``). The 2.4 GHz transient settles at 8.0976 mV (47.0 us to 47.5 us, reltol 1e-5, moving 0.0001 mV over 2 us), and reltol 1e-6 moved the 20 us figure by 0.005 mV. The same netlist on the simulation carrier at the pattern bench's 0.5 dB derating settles at 7.4953 mV. The carrier bench predicts 8.5572 mV and 7.9482 mV, so both carriers lie about 0.46 mV under their predictions, where 0.2 mV is allowed. The simulation carrier gives the smaller shift by 0.602 mV, so the pattern bench is conservative at this corner and its derating stays at 0.5 dB, about 0.36 dB more than the 0.140 dB at which the two carriers would agree. The figures, commands and run times are in ``benches/study/README.md`` and ``benches/study/wur_rf_reference.csv``, which ``tests/test_rf_reference.py`` reads.
+
+The layout, extracted
+---------------------
+
+Findings 21 to 27 came from runs on the extracted netlist of the first layout and from a reading of the plan, the benches and the extraction logs. Findings 28 to 31 came from the review of the repair of finding 21. Every row of ``signoff/wur.toml`` is now judged on the extracted netlist, so the rows named below are measured there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20
+
+   * - No.
+     - Finding
+     - Covered by
+     - Status
+   * - 21
+     - The extracted input network makes the simulation carrier optimistic.
+     - ``carrier_equivalence``, ``signal_margin`` and ``pattern_errors`` on the extracted netlist.
+     - Measured, open (``wur:spec:carrier_equivalence``). The repair of bd's and rf's load is the next issue's.
+   * - 22
+     - The resistor bodies float in Magic's netlist, and the default solver is too slow there.
+     - ``.option klu`` in every transient deck; ``benches/study/wur_klu.py`` with ``tests/test_klu.py``.
+     - Done. See `KLU on the extracted netlist`_.
+   * - 23
+     - The extracted netlist loses selft = 0.
+     - ``build/wur_extracted.spice`` from ``python -m levelwake.blocks.extracted`` (``tests/test_extracted.py``), signed off through ``extracted``; the log check of ``levelwake/ngspice.py`` (``tests/test_ngspice.py``) in every bench.
+     - Done. Both netlists carry selft = 0 on all 181 npn13G2 instances.
+   * - 24
+     - KLU was compared where it makes no difference.
+     - ``benches/study/wur_klu.py`` on the extracted netlist.
+     - Done. Every figure agrees within its limit.
+   * - 25
+     - The margin window is timed from out.
+     - ``margin_ramp`` in ``levelwake/bench/pattern.py`` (``tests/test_pattern.py``); ``pattern.g_to_out_us`` and ``pattern.margin_ramp_mv``.
+     - Done. The window is the last carrier period that ends before g rises.
+   * - 26
+     - The CI budget would be met by fewer points.
+     - The decodings keep their step and points; the two-core timing of a whole run.
+     - Step and points unchanged. The two-core time is in the closing note of this change.
+   * - 27
+     - The emitter fault's sweep ends before its trip.
+     - The emitter fault on the extracted netlist (``levelwake:fault:emitter_halved``).
+     - Open, with the fault.
+   * - 28
+     - A 150 fF budget on bd is not enough.
+     - bd at most 100 fF and rf at most 50 fF, printed by the carrier bench.
+     - Open, with the input network's repair.
+   * - 29
+     - Swapping Cc's plates moves the load and does not remove it.
+     - Cc as its own array; ``carrier_equivalence``.
+     - Open, with the input network's repair.
+   * - 30
+     - Most of bd's load is in the HBT array.
+     - The array's base tracks apart from each other and from e.
+     - Open, with the input network's repair.
+   * - 31
+     - The threshold cannot give the hot corners 0.5 mV.
+     - ``signal_margin`` and ``idle_margin`` at every corner and at the crossings.
+     - Open, with the input network's repair.
+
+The idle margin now takes its falling trip from a run of the offset deck on the idle bench's own netlist and corner, at every nominal run, and no longer from a table of schematic runs (``benches/wur_idle.py``, ``tests/test_idle.py``).
+
+KLU on the extracted netlist
+----------------------------
+

@@ -8,7 +8,7 @@ import pytest
 from levelwake import LevelwakeError
 from levelwake.bench.noise import worst
 from levelwake.bench.pattern import (BIT_S, check_force, MARGIN_FROM_MV, MARGIN_RAMP_S, RAMP_LIMIT_MV, STEPS_PER_PERIOD,
-                                     WORD_START_S, average, carrier_spans, clock_lines, decode, envelope_points,
+                                     WORD_START_S, average, carrier_spans, decode, envelope_points,
                                      force_current, frame, frame_start, grid_points, margin_ramp, margin_window,
                                      read_pattern, ripple, stop_time, word_bits)
 from levelwake.bench.rf import CARRIER_HZ
@@ -200,12 +200,16 @@ def test_grid_follows_the_ones():
         grid_points([(2e-3, 3e-3), (1e-3, 1.5e-3)])
 
 
-def test_clock_gives_sixteen_steps_a_carrier_period():
-    # Four edges a clock cycle, each 62.5 ns long at 1 MHz and 16 steps a period, so the clock runs at 4 MHz
-    model = clock_lines()[".model"]
-    assert "freq_array=[1e-9 4e+06]" in model
-    assert "rise_time=6.25e-08" in model and "fall_time=6.25e-08" in model
-    assert "rise_time=2.5e-08" in clock_lines(per_period=40)[".model"]
+def test_margin_run_holds_sixteen_steps_a_carrier_period():
+    from levelwake.bench.pattern import margin_lines, margin_step
+    assert margin_step() == pytest.approx(62.5e-9)
+    assert margin_step(per_period=40) == pytest.approx(25e-9)
+    lines, stop = margin_lines(0.0, 0.4e6)
+    assert lines["tran"] == f"tran 0.1u {stop:.6g} 0 6.25e-08"
+    assert "agrid" not in lines and not any("square" in line for line in lines.values())
+    for carrier, per_period in ((0, 16), (1e6, 0)):
+        with pytest.raises(LevelwakeError, match="no step"):
+            margin_step(carrier, per_period)
 
 
 def test_force_current_sign_and_size():

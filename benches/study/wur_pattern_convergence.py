@@ -27,12 +27,12 @@ STEPS_PER_PERIOD = 2 * pattern.STEPS_PER_PERIOD
 FIGURES = ("errors_none", "errors_plus", "errors_minus", "margin_mv")
 
 
-def tightened(lines, stop):
+def tightened(lines, stop, step=TIME_STEP_LIMIT):
     """The deck's own option line with the tighter tolerance added, and the lower step limit."""
     options = [line for line in Path(pattern.DECK).read_text().splitlines() if line.split()[:1] == ["option"]]
     if len(options) != 1:
         raise LevelwakeError(f"{pattern.DECK} has {len(options)} option lines, not one")
-    return dict(lines, option=f"{options[0]} reltol={RELTOL:g}", tran=f"tran 0.1u {stop:.6g} 0 {TIME_STEP_LIMIT}")
+    return dict(lines, option=f"{options[0]} reltol={RELTOL:g}", tran=f"tran 0.1u {stop:.6g} 0 {step}")
 
 
 def decoding(folder, name, parameters, bits, force):
@@ -49,8 +49,8 @@ def decoding(folder, name, parameters, bits, force):
 
 def margin(folder, parameters, nominal_mv, transfer_ohm):
     lines, stop = pattern.margin_lines(nominal_mv, transfer_ohm)
-    lines.update(pattern.clock_lines(per_period=STEPS_PER_PERIOD))
-    deck = signoff_deck(pattern.DECK, dict(parameters, na=0), tightened(lines, stop))
+    step = f"{pattern.margin_step(per_period=STEPS_PER_PERIOD):.6g}"
+    deck = signoff_deck(pattern.DECK, dict(parameters, na=0), tightened(lines, stop, step))
     _, (trace,) = run(Path(folder) / "margin", deck, ["pattern.dat"])
     return pattern.margin_ramp(reaches(pattern.read_pattern(trace), stop, "the margin run"))["margin_mv"]
 

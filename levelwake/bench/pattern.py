@@ -28,11 +28,11 @@ EDGE_S = 1e-9
 # supply with a current already forced into br failed at slow_hot (timestep too small at the initial point).
 FORCE_ON_S = (10e-6, 20e-6)
 
-# The margin run steps 16 times a carrier period while the carrier is on, on the edges of a square-wave
-# clock that is all but stopped while it is off. The clock's edges are XSPICE breakpoints, which make
-# ngspice reject about one step in eight and take 70,000 to 95,000 points for a decoding, so the
-# decodings instead take a breakpoint a third of a period apart from a dummy source, which gives about
-# 16 points a period and under half the points in all.
+# The margin run holds its step to at most a 16th of a carrier period from start to end. It has no
+# XSPICE clock, because at gear order 1 ngspice-45 writes past the end of a state vector at the first
+# step of any deck with an XSPICE model that keeps analog states, which under KLU ended the margin run
+# in a heap corruption. The decodings take a breakpoint a third of a period apart from a dummy source,
+# which gives about 16 points a period at uneven steps and under half the points in all.
 STEPS_PER_PERIOD = 16
 GRID_PER_PERIOD = 3
 
@@ -87,13 +87,11 @@ def envelope_points(bits, start, bit=BIT_S, edge=EDGE_S):
     return points
 
 
-def clock_lines(carrier=CARRIER_HZ, per_period=STEPS_PER_PERIOD):
-    """The deck's step clock: an XSPICE square wave gated by the envelope, whose four edges a cycle
-    each land on a time point, one step apart."""
-    step = 1 / (carrier * per_period)
-    return {"agrid": "agrid env clk clock",
-            ".model": f".model clock square(cntl_array=[0 1] freq_array=[1e-9 {1 / (4 * step):.6g}] out_low=0 "
-                      f"out_high=1 duty_cycle=0.5 rise_time={step:.6g} fall_time={step:.6g})"}
+def margin_step(carrier=CARRIER_HZ, per_period=STEPS_PER_PERIOD):
+    """The margin run's largest time step, per_period steps a carrier period."""
+    if not carrier > 0 or per_period < 1:
+        raise LevelwakeError(f"no step for a carrier of {carrier} Hz at {per_period} steps a period")
+    return 1 / (carrier * per_period)
 
 
 def carrier_spans(bits, start, bit=BIT_S):
@@ -303,18 +301,16 @@ def decoding_lines(bits, force):
     stop = start + len(bits) * BIT_S
     return {"venv": f"venv env 0 {pwl(envelope_points(bits, start))}",
             "vgrid": f"vgrid grid 0 {pwl(grid_points(carrier_spans(bits, start)))}",
-            "agrid": "* no step clock: an XSPICE element, even a stopped one, nearly doubles the points of a decoding",
             "iforce": f"iforce 0 br {pwl([(0.0, 0.0), (FORCE_ON_S[0], 0.0), (FORCE_ON_S[1], force)])}",
             "tran": f"tran 0.1u {stop:.6g} 0 2u"}, stop
 
 
 def margin_lines(nominal_mv, transfer_ohm):
     stop = MARGIN_RAMP_S[1]
-    return {"venv": f"venv env 0 {pwl(margin_envelope())}", **clock_lines(),
+    return {"venv": f"venv env 0 {pwl(margin_envelope())}",
             "inoise": "inoise 0 br dc 0",
-            ".option": "* default solver: ngspice-45 corrupted its heap under KLU with the XSPICE clock",
             "iforce": f"iforce 0 br {pwl(ramp_points(nominal_mv, transfer_ohm))}",
-            "tran": f"tran 0.1u {stop:.6g} 0 2u"}, stop
+            "tran": f"tran 0.1u {stop:.6g} 0 {margin_step():.6g}"}, stop
 
 
 def check_force(name, probed_mv, target_mv, tolerance=FORCE_TOLERANCE_MV):

@@ -2,7 +2,7 @@
 
 levelwake is a Python library of matched layout primitives for the IHP SG13G2 open PDK. A primitive takes its devices from the kit's own PCells, places them in a common-centroid array with dummies and a guard ring, routes each group to ports labelled on metal, and writes a SPICE subcircuit from its parameters. All four are built: the npn13G2 pair `hbt_pair`, the MOS current mirror `mirror`, the MIM capacitor array `cap_array` and the poly resistor array `res_array`.
 
-The library is proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven and replica detectors are matched npn13G2 arrays that share one emitter, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block exists as a schematic with its benches and as a layout of 150 um by 150 um that passes DRC and LVS. Its rows are still judged on the schematic, because the benches have not yet been run on the extracted netlist.
+The library is proved by `wur`, a 2.4 GHz OOK wake-up detector built from these primitives. Its driven and replica detectors are matched npn13G2 arrays that share one emitter, and the offset between the two arrays, rather than the threshold of one device, sets its sensitivity. The block has a schematic, its benches and a layout of 150 um by 150 um that passes DRC and LVS, and every row of its specification is judged on the extracted netlist of that layout. The rows that the extracted input network misses stand open in `signoff/pending`.
 
 ## What the machine needs
 
@@ -47,10 +47,11 @@ A check that cannot run, because of a missing file, a crash or a time-out, fails
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, runs `make layout-wur`, builds `build/wur.spice` and runs `signoff run signoff/wur.toml`, then `make compare` and `make sizing`. |
+| `make` | Creates the environment, builds every demo cell, runs the matching check, runs `signoff run signoff/prim.toml`, builds the block's layout and netlists, runs `make check-wur` and `signoff run signoff/wur.toml`, then `make compare` and `make sizing`. |
 | `make wur` | Builds the block's primitives into `build/wur/` and netlists `schematics/wur.sch` with xschem into `build/wur.spice`. |
-| `make signoff-wur` | Runs `signoff run signoff/wur.toml` on the schematic. |
-| `make layout-wur` | Builds the block's layout `build/wur.gds`, runs the matching check on its `wur_pair` cell and runs `signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex`. |
+| `make signoff-wur` | Builds `build/wur_extracted.spice` and runs `signoff run signoff/wur.toml`: DRC, LVS and extraction of the block, and every row on the extracted netlist. |
+| `make check-wur` | Builds `build/wur.gds` and runs the matching check on its `wur_pair` cell. |
+| `make layout-wur` | Runs `make check-wur`, builds `build/wur_extracted.spice` and runs `signoff run signoff/wur.toml --only drc,lvs,pex`, while you work on the layout. |
 | `make vth` | Runs the offset bench nominally on the schematic at the typical corner at 0, 27 and 60 degC, and rewrites `benches/wur_vth.csv`, the rising trips that the offset row subtracts as VTH(T). |
 | `make check` | Builds the demo cells and runs the matching check on each GDS. |
 | `make test` | Runs pytest, then the same build and sign-off, then `make compare` and `make sizing`. |

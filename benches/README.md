@@ -36,6 +36,6 @@ margin_mv is the difference averaged over the margin window, taken against the s
 
 The run fails if out or g is high when the ramp starts, if g never rises or out does not follow it, if g rises under 12 periods into the ramp, or if margin_ramp_mv is not under 0.02 mV.
 
-While the carrier is on, the step is set by breakpoints. In the decodings a dummy source places one every third of a carrier period, which gives about 16 points a period at uneven steps, and elsewhere the step may grow to 2 us. The detector's signal is a current rectified by the junction, and ngspice's sum of it over uneven steps is biased: on the margin ramp at slow_hot, v(bd) jumped by up to 0.5 mV and the margin read 0.47 mV low. The margin run therefore steps evenly, 16 times a period, on the edges of an XSPICE square-wave clock gated by the envelope, and came within 0.03 mV of a run on a fixed 25 ns step. The clock's edges make ngspice reject about one step in eight, and a decoding on them took 70,000 to 95,000 points and 265 s to 540 s, so the decodings keep the cheaper grid. The once-off convergence run (`study/wur_pattern_convergence.py`) shows that this grid and ngspice's default reltol hide chatter: at six breakpoints a period and reltol = 1e-4 the -2 mV decoding gains 12 errors at fast_cold and 16 at fast_hot, all at rising edges, so errors reads low at the fast corners. An XSPICE element anywhere in the deck, even the stopped clock, nearly doubled a decoding's points, so the decodings leave the clock out. See `study/README.md`.
+While the carrier is on, the step is set by breakpoints. In the decodings a dummy source places one every third of a carrier period, which gives about 16 points a period at uneven steps, and elsewhere the step may grow to 2 us. The detector's signal is a current rectified by the junction, and ngspice's sum of it over uneven steps is biased: on the margin ramp at slow_hot, v(bd) jumped by up to 0.5 mV and the margin read 0.47 mV low. The margin run therefore holds its step to a 16th of a carrier period (62.5 ns) on its `tran` card, from start to end. It used to step on the edges of an XSPICE square-wave clock, but at gear order 1 ngspice-45 writes past the end of a state vector at the first step of any deck with an XSPICE model that keeps analog states, on either solver, and under KLU that ended the margin run in a heap corruption (`study/README.md`). On the extracted netlist at typical the held step reads within 0.02 mV of the clock on the default solver, in a third of the time. On the schematic it reads 0.26 mV lower than the clock, and finer held steps rise towards the clock's figure (`levelwake:miss:margin_step`). A decoding on clock edges took 70,000 to 95,000 points and 265 s to 540 s on the schematic, so the decodings keep the cheaper grid. The once-off convergence run (`study/wur_pattern_convergence.py`) shows that this grid and ngspice's default reltol hide chatter: at six breakpoints a period and reltol = 1e-4 the -2 mV decoding gains 12 errors at fast_cold and 16 at fast_hot, all at rising edges, so errors reads low at the fast corners. See `study/README.md`.
 
 The sensitivity bench sends the same word at -29 dBm. It decodes with +2 mV and -2 mV only when the word comes through with no forced difference, so its errors figure is otherwise that of the first decoding alone.
