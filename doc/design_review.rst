@@ -19,7 +19,7 @@ First review
      - At -25 dBm the detector shift is about two thirds of the first estimate. The source resistance against the input reactance and the base-emitter capacitance against Cf had been left out, and with the worst offset the shift fell below the trip point.
      - serious
      - Spec rows ``signal_margin`` and ``idle_margin`` in ``signoff/wur.limits.toml``, at every corner.
-     - Both exist on the schematic. ``idle_margin`` is described under S4. ``signal_margin`` comes from the pattern bench's margin run (``benches/README.md``): under a steady -25 dBm carrier the forced difference is ramped back from -8 mV, and the difference at which out rises, against the signal, less 2 mV is the figure. ``tests/test_pattern.py`` checks the ramp's reader by hand, just either side of 0 mV. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue the least margin was 0.716 mV at slow_hot, and 2.075 mV to 2.798 mV at the other corners. That run's ramp stepped evenly; on uneven steps the same margin read 0.47 mV low (see finding 4). The extracted items wait for the layout (``wur:spec:signal_margin``).
+     - Both exist on the schematic. ``idle_margin`` is described under S4. ``signal_margin`` comes from the pattern bench's margin run (``benches/README.md``): under a steady -25 dBm carrier the forced difference is ramped back from -8 mV, and the difference at which out rises, against the signal, less 2 mV is the figure. ``tests/test_pattern.py`` checks the ramp's reader by hand, just either side of 0 mV. In ``signoff sim signoff/wur.toml pattern --schematic`` at the carrier issue the least margin was 0.716 mV at slow_hot, and 2.075 mV to 2.798 mV at the other corners. That run's ramp stepped evenly; on uneven steps the same margin read 0.47 mV low (see finding 4). On the extracted netlist the row misses at typical, slow_hot and fast_hot, least -1.089 mV at fast_hot in the clean-clone CI run of bdc32e5 (``wur:spec:signal_margin``, see finding 21).
    * - 2
      - A 2.4 GHz transient at ngspice's default tolerance is wrong. The rectified current of a unit is about 3e-5 of its junction displacement current, and at reltol = 1e-3 the base drifts by tens of millivolts in step with the time step.
      - serious
@@ -49,7 +49,7 @@ First review
      - The drift of a PTAT threshold with temperature would be counted as offset and use up the 2 mV limit.
      - minor
      - Spec row ``offset`` at 0 °C and 60 °C, with VTH(T) at the bench's own temperature subtracted.
-     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``. Runs had stopped on ngspice's timestep too small when the thermal node of an npn13G2 went to NaN, in 2 of the 80 runs at 0 °C both at the default reltol and at 1e-4 (other samples each time), and in 4 with only the vb diode's self-heating taken out, so at the start-up issue every npn13G2 of the block is netlisted without self-heating (selft=0; the warmest, the vb diode, heats by 0.3 mK), and the servo's gain is held at 1 mS from 1 ms on (its piecewise-linear gate had kept rising past its last point). The run at that issue finished all 80 runs and passed: |mean| + 3 sigma is 0.941 mV at 0 °C and 1.125 mV at 60 °C. The extracted item waits for the layout (``wur:spec:offset``).
+     - Exists on the schematic. ``benches/wur_offset.sp`` sweeps the probed difference up and back, and its post script ``benches/wur_offset.py`` subtracts the nominal rising trip at the bench's temperature from ``benches/wur_vth.csv``, which ``python -m levelwake.bench.vth`` writes from the same bench at the typical corner (3.178 mV, 3.484 mV and 3.772 mV at 0, 27 and 60 °C). ``tests/test_offset.py`` compares the table with VT ln(8/7) by hand at the three temperatures. The row runs as ``offset/schematic`` in ``signoff run signoff/wur.toml``. Runs had stopped on ngspice's timestep too small when the thermal node of an npn13G2 went to NaN, in 2 of the 80 runs at 0 °C both at the default reltol and at 1e-4 (other samples each time), and in 4 with only the vb diode's self-heating taken out, so at the start-up issue every npn13G2 of the block is netlisted without self-heating (selft=0; the warmest, the vb diode, heats by 0.3 mK), and the servo's gain is held at 1 mS from 1 ms on (its piecewise-linear gate had kept rising past its last point). The run at that issue finished all 80 runs and passed: \|mean\| + 3 sigma is 0.941 mV at 0 °C and 1.125 mV at 60 °C. On the extracted netlist the row passes, 1.478 mV at 60 °C in the clean-clone CI run of bdc32e5.
    * - 8
      - At 0.4 nA a unit the HBTs run at a VBE of 0.37 V to 0.5 V, below the 0.65 V to 0.96 V for which the kit states its npn13G2 model.
      - minor
@@ -88,8 +88,8 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S1
      - The 10 us supply ramp can kick a reference that is started through a capacitor. A slow ramp or a supply dip may then leave it dead.
      - The startup bench also runs a ramp of 100 ms or longer and a supply dip with recovery at every corner, and reports the worst settling time. The start-up path must work at DC.
-     - Spec row ``startup`` (``startup/schematic`` passes at every corner; ``wur:spec:startup`` waits for the layout); fault ``startup_removed``, open as ``wur:faults:startup_removed``
-     - Exists on the schematic (see finding 5). The start-up path as first drawn did not work at DC: its leaker (W 0.15 um, L 10 um, gate on vss) leaked less than the mirror device xmk, so su followed vdd and the injector stayed off (0.2 nA of supply current with the reference held at zero at slow_cold, in a scratch run). The leaker is now W 1 um, L 1 um, whose off current is 39 to 149 times that of xmk with p at vdd over the corners, and an NMOS capacitor xcsu (W 2 um, L 2 um) holds su low while the supply ramps. With the reference held at zero the path now drives 0.96 uA (slow_cold) to 4.5 uA (fast_cold) into n. The 100 ms ramp settles by its end at every corner; ``benches/study/wur_ref_ramp.sp`` shows the reference current at slow_cold rising from 0.0008 nA at 10 ms to 12.7 nA at 100 ms, with the injector idle, because the reference starts from its own loop gain at about 0.3 V of supply. The row ``startup`` stays open for the layout (``wur:spec:startup``) and the fault for the reason in finding 5.
+     - Spec row ``startup`` (passes on the extracted netlist, worst 576 us at slow_cold in the clean-clone CI run of bdc32e5); fault ``startup_removed``, open as ``wur:faults:startup_removed``
+     - Exists on the schematic (see finding 5). The start-up path as first drawn did not work at DC: its leaker (W 0.15 um, L 10 um, gate on vss) leaked less than the mirror device xmk, so su followed vdd and the injector stayed off (0.2 nA of supply current with the reference held at zero at slow_cold, in a scratch run). The leaker is now W 1 um, L 1 um, whose off current is 39 to 149 times that of xmk with p at vdd over the corners, and an NMOS capacitor xcsu (W 2 um, L 2 um) holds su low while the supply ramps. With the reference held at zero the path now drives 0.96 uA (slow_cold) to 4.5 uA (fast_cold) into n. The 100 ms ramp settles by its end at every corner; ``benches/study/wur_ref_ramp.sp`` shows the reference current at slow_cold rising from 0.0008 nA at 10 ms to 12.7 nA at 100 ms, with the injector idle, because the reference starts from its own loop gain at about 0.3 V of supply. On the extracted netlist ``startup`` passes (worst 576 us at slow_cold in the clean-clone CI run of bdc32e5), and the fault, now cut in the core cell's layout as well, is still not caught (worst 702 us at slow_cold, ``wur:faults:startup_removed``).
    * - S2
      - With hysteresis, a part at the allowed -2 mV offset can latch high after the first RF bit, and no row measures the falling trip point.
      - The trip sweep runs in both directions. ``idle_margin`` is taken from the falling trip and ``signal_margin`` from the rising one.
@@ -103,7 +103,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S4
      - The comparator's own noise is in no bench and not in the idle margin.
      - A ``.noise`` analysis through the comparator's first stage at its trip point, referred to its input, goes into ``idle_margin`` and into the trnoise sources.
-     - Spec rows ``idle_margin`` and ``noise_model`` (both pass on the schematic; ``wur:spec:idle_margin`` and ``wur:spec:noise_model`` wait for the layout)
+     - Spec rows ``idle_margin`` and ``noise_model`` (both pass on the extracted netlist, least idle margin 0.520 mV at slow_cold and noise ratio 0.996 to 1.000 in the clean-clone CI run of bdc32e5)
      - Exists on the schematic. ``benches/wur_noise.py`` runs ``.noise`` at the no-RF operating point, as the noise issue asked, not at the trip point: there cd sits near vdd and the first stage's gain is about 6, so the mirror in triode adds to the noise, and the trip point was not simulated. The noise at cd is referred to v(bd) - v(br) through that gain and integrated from 312.5 Hz to the first stage's bandwidth. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the pair's collector shot noise is 75 nV/rtHz against 73 nV/rtHz by hand (``tests/test_noise.py``). The noise current at br of the idle bench (trrandom, which follows the run's seed, where trnoise does not) is sized from the same run of its own corner and sample, and ``noise.ratio``, the transient's rms over the ``.noise`` one over the same band, was 1.002 at typical and 1.005 at slow_hot in ``signoff sim signoff/wur.toml noise --schematic`` at the noise issue. ``idle_margin`` subtracts six times that rms (61 uV to 72 uV over the corners) from the falling trip; its least value there was 0.743 mV at slow_cold.
    * - S5
      - A quasi-static MOS model shows the full capacitance of a long MOS filter capacitor at 2.4 GHz, so the carrier bench cannot see its channel resistance.
@@ -113,7 +113,7 @@ The second review gave six cases. Each one sets a rule that its part must keep w
    * - S6
      - ``no_toggle_mismatch`` counts only transitions, so a sample whose output is stuck high or whose reference never started passes.
      - The idle bench counts out high at any time after start-up as a toggle, and fails a sample whose supply current shows that the reference has not started.
-     - Spec row ``no_toggle_mismatch`` (passes on the schematic; ``wur:spec:no_toggle_mismatch`` waits for the layout)
+     - Spec row ``no_toggle_mismatch`` (passes on the extracted netlist, no toggle in any of the 48 samples in the clean-clone CI run of bdc32e5)
      - Exists on the schematic. ``levelwake/bench/idle.py`` adds one toggle when out is high at any point of the 32 bit times and one when the mean supply current is under 50 nA, a third of the least current of a started block; ``tests/test_idle.py`` fails a recorded out that stays high and a supply trace of a reference that never started. In ``signoff sim signoff/wur.toml idle --schematic`` at the noise issue no corner and none of the 48 samples toggled.
 
 Review of the shared-emitter block
@@ -132,7 +132,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 12
      - The first block does not fit in 150 um by 150 um, because its MOS pairs need 12,288 um2 of gate beside a 96-unit array.
      - The area table of ``python -m levelwake.sizing wur``, from the real outlines of the primitives; spec rows ``core_width`` and ``core_height``.
-     - The sizing picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um, and predicts 1.772 mV, 1.873 mV and 1.998 mV of |mean| + 3 sigma + 0.4 mV in hand at 0, 27 and 60 °C. At the layout issue res_array was made dense (its bars stand at the least pitch of the kit's rules, Gat.b for rhigh) and Rb was halved to 8 units of 0.5 um by 21.25 um a side. wur_rb fell from 2,293 um2 to 628 um2 and wur_rref from 4,359 um2 to 1,837 um2, and the area table of ``doc/sizing.rst`` gives 21,315 um2 with the MIM over the devices, under 22,500 um2, with the same 25 % routing allowance. With Rb halved, ``make signoff-wur`` on the schematic met every binding row: the least carrier ratio rose from 1.049 to 1.057, the input noise fell by about 17 %, the idle margin rose from 0.598 mV to 0.610 mV, and the least signal margin fell from 0.665 mV to 0.249 mV at slow_hot, most of it a kick of out's rising edge in the margin window (``levelwake:miss:margin_window``). Four units a side gave 24 errors at fast_hot in the -2 mV decoding, because Rb then loads the input network at the 1 MHz simulation carrier. The reference resistors were then folded into 20 units of 39.4 um a side (the same drawn length, 36.5 um by 49.2 um), and the core cell's long devices turned on end (56.9 um by 45.5 um), so that every part fits the strip above the pair. ``python -m levelwake.build wur --out build/wur.gds`` builds the block in 150 um by 150 um, and ``make layout-wur`` passes the matching check on its ``wur_pair`` cell and signoff's DRC, LVS and extraction (``signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex``), all at the layout issue. ``core_width`` and ``core_height`` stay open, because ``signoff/wur.toml`` judges its rows on the schematic until the benches are short enough on the extracted netlist (``wur:spec:core_width``).
+     - The sizing picks 80 units a side and a 7:8 mirror of W 8 um by L 4 um, and predicts 1.772 mV, 1.873 mV and 1.998 mV of \|mean\| + 3 sigma + 0.4 mV in hand at 0, 27 and 60 °C. At the layout issue res_array was made dense (its bars stand at the least pitch of the kit's rules, Gat.b for rhigh) and Rb was halved to 8 units of 0.5 um by 21.25 um a side. wur_rb fell from 2,293 um2 to 628 um2 and wur_rref from 4,359 um2 to 1,837 um2, and the area table of ``doc/sizing.rst`` gives 21,315 um2 with the MIM over the devices, under 22,500 um2, with the same 25 % routing allowance. With Rb halved, ``make signoff-wur`` on the schematic met every binding row: the least carrier ratio rose from 1.049 to 1.057, the input noise fell by about 17 %, the idle margin rose from 0.598 mV to 0.610 mV, and the least signal margin fell from 0.665 mV to 0.249 mV at slow_hot, most of it a kick of out's rising edge in the margin window (``levelwake:miss:margin_window``). Four units a side gave 24 errors at fast_hot in the -2 mV decoding, because Rb then loads the input network at the 1 MHz simulation carrier. The reference resistors were then folded into 20 units of 39.4 um a side (the same drawn length, 36.5 um by 49.2 um), and the core cell's long devices turned on end (56.9 um by 45.5 um), so that every part fits the strip above the pair. ``python -m levelwake.build wur --out build/wur.gds`` builds the block in 150 um by 150 um, and ``make layout-wur`` passes the matching check on its ``wur_pair`` cell and signoff's DRC, LVS and extraction (``signoff run signoff/wur.toml -D block_layout=build/wur.gds --only drc,lvs,pex``), all at the layout issue. ``core_width`` and ``core_height`` are judged on the layout and pass, 150 um by 150 um in the clean-clone CI run of bdc32e5.
    * - 13
      - The first stage is too slow to decide at the offset margin.
      - The decision delay in the sizing report at slow_hot and slow_cold with 2 mV forced against the signal; ``pattern_errors`` with the +2 mV and -2 mV decodings.
@@ -148,7 +148,7 @@ The third review read the changed plan. Each finding is listed with the test or 
    * - 16
      - Cf as an NMOS on e is in depletion.
      - ``carrier_equivalence`` at every corner.
-     - Cf is MIM, so it has neither depletion nor channel resistance (see S5). ``carrier_equivalence`` passes on the schematic at every corner (see finding 3) and waits for the layout (``wur:spec:carrier_equivalence``).
+     - Cf is MIM, so it has neither depletion nor channel resistance (see S5). ``carrier_equivalence`` passes on the schematic at every corner (see finding 3) and misses on the extracted netlist, 0.788 to 0.870 in the clean-clone CI run of bdc32e5 (``wur:spec:carrier_equivalence``, finding 21).
 
 Held-out runs on the schematic
 ------------------------------
@@ -166,11 +166,11 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
    * - 17
      - The pair stops ngspice in 5 of 240 held-out offset runs.
      - ``signoff sim signoff/wur.toml offset --samples 120 --seed 231223 --corner typical --at temp=0,60 --schematic``, run outside CI; ``benches/study/wur_pair_stop.py`` with ``tests/test_pair_stop.py`` in CI.
-     - Mended on the schematic for the offset bench: three seeds that CI does not use finish 720 of 720 runs at its 2.5 us step (see the end of this row). The step was chosen on three stopped decks of the first two seeds; the third, 20261224, had not been used. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. At the stop issue's second session the OSDI load code and the transient loop of ngspice were read in the imr/ngspice mirror of the search index (src/osdi/osdiload.c, src/spicelib/analysis/dctran.c; a version not pinned to ngspice-45): an OSDI device is evaluated at prev_solve, which is CKTrhsOld, while built-in devices predict from their state vectors after a rejected step, and the rejection cuts the step by 8 without restoring the vector. That fits the retries starting from NaN, but the installed ngspice-45 source was not read. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 decks of seed 231223 at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the command above finished 240 of 240 runs at the 20 us step. The mend was chosen on the decks of that seed, so that run does not test it blind. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst |mean| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend. The same command with seed 20261223, not used before, stopped 2 of 240 runs on the mended block, on xa1 as before: sample 612230007 at 0 °C at 11.248 ms and sample 612230009 at 60 °C at 14.783 ms (``levelwake:miss:pair_stop_seed``, removed at the second session below). Both stop again when run alone, and both reach 63 ms with a 3 um or 4.5 um MIM on g in single scratch runs. A larger capacitor was not taken, because 3 um raised the pattern errors at three corners (finding 14). The other 119 samples at each temperature gave a mean of -0.020 mV and -0.042 mV and a sigma of 0.419 mV and 0.516 mV. At the stop issue's second session the start-up bench held the step to 5 us, and the offset bench first held it to 5 us with a sweep up from 2 ms to 10 ms and back from 11 ms to 19 ms (it ran to 32 ms and 63 ms), at about the points of a run before. On the block as it stood (the 2 um MIM, no pulse filter) that bench stopped 0 of the 240 decks of seed 20261223 in a scratch run, where the 20 us bench had stopped 2. With the pulse filter of finding 14 the commands above at the 5 us step still stopped: seed 231223 1 of 240 runs (sample 312230095 at 0 °C, 6.400 ms) and seed 20261223 2 of 240 (samples 612230001 and 612230108 at 0 °C, 5.629 ms and 6.359 ms), all on xa1 near the rising trip. Those three decks finished at a 2.5 us step, so the offset bench now holds the step to 2.5 us and sweeps up from 2 ms to 7 ms and back from 8 ms to 13 ms, about 1.4 times the points of the 5 us bench. On the final netlist the command finished 240 of 240 runs with seed 231223, 240 of 240 with seed 20261223, and 240 of 240 with seed 20261224, which nothing had used before. Their means were 0.043 mV and 0.046 mV, -0.029 mV and -0.045 mV, and 0.050 mV and 0.062 mV, and their sigmas 0.420 mV and 0.505 mV, 0.431 mV and 0.515 mV, and 0.422 mV and 0.510 mV, at 0 °C and 60 °C in that order, a worst |mean| + 3 sigma of 1.592 mV. ``make vth`` moved VTH to 3.2608 mV, 3.5621 mV and 3.9147 mV at 0, 27 and 60 °C, about 0.07 mV higher than at the 30 ms sweep, by the block's delay over the faster sweep, and the falling trips of ``benches/wur_falling.csv`` fell by as much. In a scratch run with the filter the start-up bench at the 20 us step stopped two of its runs at fast_hot at 21.5 us, 11.5 us after the 10 us ramp, and finished every run at every corner at 5 us. The study run of ``benches/study/wur_pair_stop.py`` keeps its recorded deck at the 20 us step, as ``signoff sim`` wrote it at 9257d7c. At the layout issue, after the reference resistors were folded into 20 units of 39.4 um a side, the clean-clone CI run stopped two of the start-up runs at fast_hot at 20.5 us on xa1 at the 5 us step. The same deck finished at 2.5 us and at 1 us, so the start-up bench now holds the step to 2.5 us, and ``signoff sim signoff/wur.toml startup --schematic`` then finished every run at every corner (worst 541.3 us at slow_cold). The stopped runs were not trapped, so the node whose edge fell inside the step was not found.
+     - Mended on the schematic for the offset bench: three seeds that CI does not use finish 720 of 720 runs at its 2.5 us step (see the end of this row). The step was chosen on three stopped decks of the first two seeds; the third, 20261224, had not been used. The cause was the gain stage and not the pair. g carried only device capacitance, so when cd crossed M6's threshold the edges of g, gb and out fell inside one 20 us step. Newton's iteration of that step, started from the last point, diverged to node voltages of 1e6 V to 1e9 V on PSP devices (xmcd, xm6, xm4, xmb2 or xmcr), whose model in the kit has no voltage limiting. At that bias a square root in PSP's JUNCAP200 junction part took a negative argument from rounding, the solution went to NaN, and every smaller step started from that vector and failed. ngspice named xa1 only because its convergence test runs first. At the stop issue's second session the OSDI load code and the transient loop of ngspice were read in the imr/ngspice mirror of the search index (src/osdi/osdiload.c, src/spicelib/analysis/dctran.c; a version not pinned to ngspice-45): an OSDI device is evaluated at prev_solve, which is CKTrhsOld, while built-in devices predict from their state vectors after a rejected step, and the rejection cuts the step by 8 without restoring the vector. That fits the retries starting from NaN, but the installed ngspice-45 source was not read. The first invalid operation was found by trapping floating-point exceptions in all five stopped runs, with the decks unchanged and each stopping at its recorded time (scratch run, not kept). g now takes a 2 um by 2 um MIM to vss, and m7a and m7b are at L 1.2 um so that g still falls within a bit at slow_cold. On the 120 decks of seed 231223 at 0 °C, the block as built stopped 5 runs at the 20 us step, 1 at 10 us and 0 at 5 us. With the 2 um MIM it stopped 2 runs with the old sink and 0 with the new one, and 3 um, 4.5 um and 8.2 um MIMs stopped 0. A 5 us step in the benches alone was not kept, because the start-up bench then stopped at fast_hot after the supply dip. After the mend the command above finished 240 of 240 runs at the 20 us step. The mend was chosen on the decks of that seed, so that run does not test it blind. The offset's mean was 0.042 mV and 0.045 mV and its sigma 0.421 mV and 0.505 mV at 0 °C and 60 °C, with a worst \|mean\| + 3 sigma of 1.561 mV. ``make vth`` moved VTH to 3.1868 mV, 3.5032 mV and 3.8687 mV at 0, 27 and 60 °C (3.1780 mV, 3.4840 mV and 3.7719 mV before). The study deck holds sample 312230017 as ``signoff sim`` wrote it. It must stop at 19.342 ms on the block as built and reach 63 ms with the mend. The same command with seed 20261223, not used before, stopped 2 of 240 runs on the mended block, on xa1 as before: sample 612230007 at 0 °C at 11.248 ms and sample 612230009 at 60 °C at 14.783 ms (``levelwake:miss:pair_stop_seed``, removed at the second session below). Both stop again when run alone, and both reach 63 ms with a 3 um or 4.5 um MIM on g in single scratch runs. A larger capacitor was not taken, because 3 um raised the pattern errors at three corners (finding 14). The other 119 samples at each temperature gave a mean of -0.020 mV and -0.042 mV and a sigma of 0.419 mV and 0.516 mV. At the stop issue's second session the start-up bench held the step to 5 us, and the offset bench first held it to 5 us with a sweep up from 2 ms to 10 ms and back from 11 ms to 19 ms (it ran to 32 ms and 63 ms), at about the points of a run before. On the block as it stood (the 2 um MIM, no pulse filter) that bench stopped 0 of the 240 decks of seed 20261223 in a scratch run, where the 20 us bench had stopped 2. With the pulse filter of finding 14 the commands above at the 5 us step still stopped: seed 231223 1 of 240 runs (sample 312230095 at 0 °C, 6.400 ms) and seed 20261223 2 of 240 (samples 612230001 and 612230108 at 0 °C, 5.629 ms and 6.359 ms), all on xa1 near the rising trip. Those three decks finished at a 2.5 us step, so the offset bench now holds the step to 2.5 us and sweeps up from 2 ms to 7 ms and back from 8 ms to 13 ms, about 1.4 times the points of the 5 us bench. On the final netlist the command finished 240 of 240 runs with seed 231223, 240 of 240 with seed 20261223, and 240 of 240 with seed 20261224, which nothing had used before. Their means were 0.043 mV and 0.046 mV, -0.029 mV and -0.045 mV, and 0.050 mV and 0.062 mV, and their sigmas 0.420 mV and 0.505 mV, 0.431 mV and 0.515 mV, and 0.422 mV and 0.510 mV, at 0 °C and 60 °C in that order, a worst \|mean\| + 3 sigma of 1.592 mV. ``make vth`` moved VTH to 3.2608 mV, 3.5621 mV and 3.9147 mV at 0, 27 and 60 °C, about 0.07 mV higher than at the 30 ms sweep, by the block's delay over the faster sweep, and the falling trips of ``benches/wur_falling.csv`` fell by as much. In a scratch run with the filter the start-up bench at the 20 us step stopped two of its runs at fast_hot at 21.5 us, 11.5 us after the 10 us ramp, and finished every run at every corner at 5 us. The study run of ``benches/study/wur_pair_stop.py`` keeps its recorded deck at the 20 us step, as ``signoff sim`` wrote it at 9257d7c. At the layout issue, after the reference resistors were folded into 20 units of 39.4 um a side, the clean-clone CI run stopped two of the start-up runs at fast_hot at 20.5 us on xa1 at the 5 us step. The same deck finished at 2.5 us and at 1 us, so the start-up bench now holds the step to 2.5 us, and ``signoff sim signoff/wur.toml startup --schematic`` then finished every run at every corner (worst 541.3 us at slow_cold). The stopped runs were not trapped, so the node whose edge fell inside the step was not found.
    * - 18
      - CI's 40 fixed samples read the offset's sigma about 25 % low.
      - ``make mc N=500`` against the prediction.
-     - Done outside CI (``doc/sizing_mc.rst``). ``make mc N=500`` at the offset issue (seed 500, schematic, typical corner, 42 min on five cores shared with other runs) finished 500 of 500 runs at each temperature. The offset's mean was 0.021 mV and 0.022 mV and its sigma 0.414 mV and 0.497 mV at 0 °C and 60 °C, against the prediction's 0.407 mV and 0.483 mV. Three standard errors of 500 samples are 0.039 mV and 0.047 mV on the sigma, so the prediction agrees at both temperatures, and |mean| + 3 sigma is 1.263 mV and 1.512 mV against 2 mV. The mean and sigma read from the runs equal ``signoff sim``'s own mean -+ 3 sigma of the same runs within 0.1 uV, which the command checks. CI's 40 fixed samples gave 1.128 mV at 60 °C in the clean-clone run of the stop issue's second session, under this run's 1.512 mV, so the row's margin is taken from this run.
+     - Done outside CI (``doc/sizing_mc.rst``). ``make mc N=500`` at the offset issue (seed 500, schematic, typical corner, 42 min on five cores shared with other runs) finished 500 of 500 runs at each temperature. The offset's mean was 0.021 mV and 0.022 mV and its sigma 0.414 mV and 0.497 mV at 0 °C and 60 °C, against the prediction's 0.407 mV and 0.483 mV. Three standard errors of 500 samples are 0.039 mV and 0.047 mV on the sigma, so the prediction agrees at both temperatures, and \|mean\| + 3 sigma is 1.263 mV and 1.512 mV against 2 mV. The mean and sigma read from the runs equal ``signoff sim``'s own mean -+ 3 sigma of the same runs within 0.1 uV, which the command checks. CI's 40 fixed samples gave 1.128 mV at 60 °C in the clean-clone run of the stop issue's second session, under this run's 1.512 mV, so the row's margin is taken from this run.
    * - 19
      - Out chatters on the carrier ripple, also with the held-out word 0xAAECF795.
      - ``pattern_errors`` with its three decodings.
@@ -240,6 +240,37 @@ Findings 21 to 27 came from runs on the extracted netlist of the first layout an
 
 The idle margin now takes its falling trip from a run of the offset deck on the idle bench's own netlist and corner, at every nominal run, and no longer from a table of schematic runs (``benches/wur_idle.py``, ``tests/test_idle.py``).
 
+Each row's worst figure on both netlists, and the figures that extraction moves, follow. The decision delay is the time from the carrier's start until out rises, with 2 mV forced against the signal and the -25 dBm carrier at its full open-circuit amplitude, from the sizing script's transients at the slow corners. Every row that the input network does not touch passes after extraction. The falling trips move by up to 0.13 mV (slow_cold), the offset's \|mean\| + 3 sigma by 0.27 mV, the decision delay at slow_hot from 17.7 us to 52.7 us, and the input reactance at 2.4 GHz from about -206j ohm to -77j ohm at typical. At slow_cold out falls about 97 us after the carrier stops on the extracted netlist (43 us on the schematic), past the next bit's sample, because cd carries 116 fF and the two collector filters 170 fF between them.
+
+.. include:: extraction.rst
+
 KLU on the extracted netlist
 ----------------------------
 
+``benches/study/wur_klu.py`` reran the decks that signoff wrote in the clean-clone CI run of bdc32e5, on the extracted netlist, once as written (KLU) and once with the KLU card taken out, each on one core. Its table is ``benches/study/wur_klu.csv``. Every figure agrees within its limit: errors, wrong samples and transitions equal, trips, offset and probed difference within 0.05 mV, supply current within 0.5 % and ripple within 0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest difference
+     - Points, KLU / default
+     - Time, KLU / default
+   * - offset, typical, 0 °C, sample 1
+     - 0.00001 mV (rising trip)
+     - 5,618 / 5,620
+     - 15 s / 43 s
+   * - offset, typical, 60 °C, sample 1
+     - 0.00002 mV (rising trip, offset)
+     - 5,522 / 5,519
+     - 18 s / 35 s
+   * - -2 mV decoding, fast_hot
+     - 0.002 mV (ripple); 17 errors in both
+     - 58,839 / 58,839
+     - 239 s / 619 s
+   * - -2 mV decoding, fast_cold
+     - 0.001 mV (ripple); 0 errors in both
+     - 59,763 / 59,718
+     - 209 s / 576 s
+
+The margin run was not part of the comparison, because it stepped on an XSPICE clock that writes past a state vector in ngspice-45 on either solver (``benches/study/README.md``). It now holds its step to 62.5 ns under KLU, which reads within 0.02 mV of the clock on the default solver on the extracted netlist at typical (``levelwake:miss:margin_step`` for its convergence on the schematic).

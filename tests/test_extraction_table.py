@@ -58,7 +58,7 @@ def test_printed_figure_once_and_a_number(tmp_path):
     path.write_text("margin_mv = 0.30761\nmargin_difference_mv = -2.3\n")
     assert study.printed(path, "margin_mv") == pytest.approx(0.30761)
     for text, words in (("margin_mv = 1\nmargin_mv = 2\n", "2 times"), ("x = 1\n", "0 times"),
-                        ("margin_mv = n/a\n", "as 'n/a'")):
+                        ("margin_mv = n/a\n", "not a number"), ("margin_mv = nan\n", "not a number")):
         path.write_text(text)
         with pytest.raises(LevelwakeError, match=words):
             study.printed(path, "margin_mv")

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -12,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from levelwake import LevelwakeError  # noqa: E402
+from levelwake.bench.idle import printed_figure  # noqa: E402
 from levelwake.sizing import transient  # noqa: E402
 from levelwake.sizing.corners import read_corners  # noqa: E402
 
@@ -94,13 +94,10 @@ def printed(path, name):
     path = Path(path)
     if not path.is_file():
         raise LevelwakeError(f"{path} is missing")
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(), re.M)
-    if len(found) != 1:
-        raise LevelwakeError(f"{path} prints {name} {len(found)} times")
     try:
-        return float(found[0])
-    except ValueError:
-        raise LevelwakeError(f"{path} prints {name} as {found[0]!r}") from None
+        return printed_figure(path.read_text(), name)
+    except LevelwakeError as error:
+        raise LevelwakeError(f"{path}: {error}") from None
 
 
 def delays(netlist, folder):

@@ -256,11 +256,19 @@ The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of 
 | wur_mirror | 13.2, 134.3 | 98.88 x 14.49 |
 | cgb, cg, cout | 0.5, 79.6 to 130.6 | 11.2 x 41.2 and smaller |
 
-The table is from the build of the layout issue. `make layout-wur` runs the matching check on the block's `wur_pair` cell (`--cell wur_pair`), which finds both centroids and the closed p+ ring, and then signoff's DRC, LVS and extraction on the block. All passed at the layout issue. `signoff/wur.toml` takes the layout through its variable `block_layout` for those groups alone, and its rows stay on the schematic: on the extracted netlist of an earlier stand-in of this layout one pattern decoding took 7 to 8 min against about 2 min on the schematic, so the benches would run past their time limits (`signoff/pending`).
+The table is from the build of the layout issue. `make check-wur` runs the matching check on the block's `wur_pair` cell (`--cell wur_pair`), which finds both centroids and the closed p+ ring.
+
+### Extraction
+
+Every row of `signoff/wur.toml` is judged on the extracted netlist of `build/wur.gds`, and `core_width` and `core_height` on its outline. The netlist that is signed off, `build/wur_extracted.spice`, is signoff's own Magic extraction with `selft=0` added to every npn13G2 instance by `python -m levelwake.blocks.extracted`, and `signoff/wur.toml` names it as `extracted`. Magic writes each npn13G2 with its drawn parameters only, so without that step the kit's default of self-heating would come back, while the schematic netlists every npn13G2 with `selft=0` (a dummy with all four terminals on one net prints the kit's temperature limiting NaN under self-heating). `make build/wur_extracted.spice` runs `signoff extract signoff/wur.toml -D signed_netlist= wur` first, because with `signed_netlist` set signoff extract writes the project's netlist instead of Magic's. Every bench fails a run whose ngspice log holds a NaN, that limiting message, a step too small or an aborted simulation.
+
+Magic's netlist hangs the body of every rhigh and rppd resistor on a net of its own that only capacitors touch, tied down by 1e15 ohm (94 such nets in wur). The transient decks therefore select KLU. `benches/study/wur_klu.py` runs the offset bench at 0 and 60 degC and the -2 mV decoding at fast_hot and fast_cold on the extracted netlist once with KLU and once with the default solver, from the decks of a signoff run, and requires equal errors, trips, offset and probed difference within 0.05 mV, supply current within 0.5 % and ripple within 0.5 mV. On the decks of the clean-clone CI run of bdc32e5 every figure agreed within 0.002 mV, with the same points, and KLU took 0.36 to 0.51 of the default solver's time (`doc/design_review.rst`, KLU on the extracted netlist).
+
+In the same CI run every row that the input network does not touch passed on the extracted netlist: supply current at most 0.540 uA, offset 1.478 mV at 60 degC, no toggle at any corner or sample, idle margin at least 0.520 mV, noise ratio 0.996 to 1.000, start-up at most 576 us, and the 150 um by 150 um outline. `carrier_equivalence`, `signal_margin` and `pattern_errors` miss (`signoff/pending`): bd carries 598 fF besides Cc, the bases and rf, and rf 108 fF besides bd, so the carrier ratio is 0.788 to 0.870 and the input impedance at 2.4 GHz about -77j ohm, and at slow_cold out falls one bit late. `doc/extraction.rst`, which `benches/study/wur_extraction.py` writes, gives each row's worst figure on both netlists and the figures that move.
 
 `benches/wur_offset.sp` starts the block from a 10 us supply ramp, then a servo at br holds v(bd) - v(br) on a sweep from VT ln(8/7) - 3 mV to VT ln(8/7) + 3 mV and back, so every forced value is the probed difference. Its post script prints `rising_mv`, `falling_mv`, `force_error_mv` and `offset_mv`, the rising trip less the nominal VTH(T) from `benches/wur_vth.csv`. `make vth` rewrites that table. The `offset` row holds the schematic to ±2 mV of |mean| + 3 sigma over 40 fixed-seed samples at 0 and 60 degC. Every npn13G2 of the block (the 180 units of `wur_pair`, through `hbt_pair(..., self_heating=False)`, and the vb diode xqb) is netlisted with selft=0, without the model's self-heating, because a thermal node went to NaN in a few of the 80 offset runs at 0 degC, which then stopped on a step too small. The warmest of them, xqb at 40 nA and 0.7 V, dissipates 28 nW, which with the model's thermal resistance of about 11 K/mW heats it by 0.3 mK.
 
-`benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`).
+`benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector in the schematic and in the core cell's layout, and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`). On the extracted netlist the injector drives 0.36 uA into n at slow_cold, against 0.96 uA on the schematic; the cause of the difference was not traced.
 
 The noise bench (`benches/wur_noise.py`, a signoff command that runs `benches/wur_noise.sp` and `benches/wur_noise_tran.sp`) takes the operating point with no RF, where cd sits near vdd and the first stage's gain from v(bd) - v(br) to cd is about 6. `.noise` gives the noise at cd from every device, and `.ac` with a test current at br gives that gain and the transfer from a current at br to v(bd) - v(br). The noise referred to the input is integrated from 312.5 Hz (the inverse of 32 bit times) up to the first stage's 3 dB bandwidth, and a white noise current at br (a trrandom source, Gaussian with a new sample every 2 us, because a trnoise source draws differently in every run and trrandom follows the run's seed) is sized to give the same rms through that transfer. A transient with only that source then reads the rms of v(bd) - v(br) over the same band from its spectrum, and `noise.ratio` is that rms over the `.noise` one. `levelwake/bench/noise.py` holds the arithmetic. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the collector shot noise of the pair is 75 nV/rtHz against 73 nV/rtHz by hand (`tests/test_noise.py`); the mirror in triode, the cascodes and the bias make up the rest.
 
