@@ -64,7 +64,7 @@ First review
      - The CI time assumed that the benches run in parallel.
      - minor
      - A two-core timing (``taskset -c 0,1``) of a whole run in each issue that adds a bench.
-     - A two-core timing changes with every bench, so it is given in the closing note of each change that adds one, not here. It was not measured for the offset bench. The change that adds the start-up bench measured a whole CI run on two cores. A clean-clone run at 581328c took 63 min 30 s on two cores. At the stop issue a clean-clone run of 32568af with an empty HOME took 33 min 19 s with ``taskset -c 0,1``, of which the wur sign-off's spec check took 1,699 s, against 45 minutes for a plan whose pattern bench is over its 2 minutes. The other six cores ran a second clean-clone run for its first 14 minutes and the pattern convergence study for the rest, so the figure is not from an idle machine.
+     - A two-core timing changes with every bench, so it is given in the closing note of each change that adds one, not here. It was not measured for the offset bench. The change that adds the start-up bench measured a whole CI run on two cores. A clean-clone run at 581328c took 63 min 30 s on two cores. At the stop issue a clean-clone run of 32568af with an empty HOME took 33 min 19 s with ``taskset -c 0,1``, of which the wur sign-off's spec check took 1,699 s, against 45 minutes for a plan whose pattern bench is over its 2 minutes. The other six cores ran a second clean-clone run for its first 14 minutes and the pattern convergence study for the rest, so the figure is not from an idle machine. With the rows on the extracted netlist, a clean-clone run of bdc32e5 with an empty HOME took 85 min 44 s on two cores, of which the wur spec check took 4,183 s, while the other six cores ran a second clean-clone run and then the KLU study (``levelwake:miss:ci_minutes``).
    * - 11
      - The next-release blocks stand in ``signoff/pending`` and keep this release from being cut until they are built.
      - minor
@@ -216,7 +216,7 @@ Findings 21 to 27 came from runs on the extracted netlist of the first layout an
    * - 26
      - The CI budget would be met by fewer points.
      - The decodings keep their step and points; the two-core timing of a whole run.
-     - Step and points unchanged. The two-core time is in the closing note of this change.
+     - Step and points unchanged. A clean-clone CI run of bdc32e5 on two cores took 85 min 44 s, over the 60 minutes (``levelwake:miss:ci_minutes``).
    * - 27
      - The emitter fault's sweep ends before its trip.
      - The emitter fault on the extracted netlist (``levelwake:fault:emitter_halved``).
