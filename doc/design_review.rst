@@ -183,7 +183,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
 The layout, extracted
 ---------------------
 
-Findings 21 to 27 came from runs on the extracted netlist of the first layout and from a reading of the plan, the benches and the extraction logs. Findings 28 to 31 came from the review of the repair of finding 21. Every row of ``signoff/wur.toml`` is now judged on the extracted netlist, so the rows named below are measured there.
+Findings 21 to 27 and 32 came from runs on the extracted netlist of the first layout and from a reading of the plan, the benches and the extraction logs. Findings 28 to 31 came from the review of the repair of finding 21. Every row of ``signoff/wur.toml`` is now judged on the extracted netlist, so the rows named below are measured there.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,10 @@ Findings 21 to 27 came from runs on the extracted netlist of the first layout an
      - The threshold cannot give the hot corners 0.5 mV.
      - ``signal_margin`` and ``idle_margin`` at every corner and at the crossings.
      - Open, with the input network's repair.
+   * - 32
+     - Out is high from power-on, and after a return of the supply, until start-up has settled.
+     - The README's out row and start-up paragraph; the ``startup`` row, whose settled state requires out low.
+     - Documented.
 
 The idle margin now takes its falling trip from a run of the offset deck on the idle bench's own netlist and corner, at every nominal run, and no longer from a table of schematic runs (``benches/wur_idle.py``, ``tests/test_idle.py``).
 

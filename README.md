@@ -233,7 +233,7 @@ The driven array (collectors cxd, bases bd) and the replica array (cxr, br) are 
 | Port | Direction | Description |
 |---|---|---|
 | `rf` | input | RF input through Cc (4 pF of MIM) to bd |
-| `out` | output | high while the carrier is present |
+| `out` | output | high while the carrier is present, and from power-on (or a return of the supply) until the start-up has settled |
 | `br` | analog input | replica base, for test only |
 | `vdd` | supply | 1.2 V, 1.08 V to 1.32 V |
 | `vss` | ground | ground and substrate |
@@ -268,7 +268,7 @@ In the same CI run every row that the input network does not touch passed on the
 
 `benches/wur_offset.sp` starts the block from a 10 us supply ramp, then a servo at br holds v(bd) - v(br) on a sweep from VT ln(8/7) - 3 mV to VT ln(8/7) + 3 mV and back, so every forced value is the probed difference. Its post script prints `rising_mv`, `falling_mv`, `force_error_mv` and `offset_mv`, the rising trip less the nominal VTH(T) from `benches/wur_vth.csv`. `make vth` rewrites that table. The `offset` row holds the schematic to ±2 mV of |mean| + 3 sigma over 40 fixed-seed samples at 0 and 60 degC. Every npn13G2 of the block (the 180 units of `wur_pair`, through `hbt_pair(..., self_heating=False)`, and the vb diode xqb) is netlisted with selft=0, without the model's self-heating, because a thermal node went to NaN in a few of the 80 offset runs at 0 degC, which then stopped on a step too small. The warmest of them, xqb at 40 nA and 0.7 V, dissipates 28 nW, which with the model's thermal resistance of about 11 K/mW heats it by 0.3 mK.
 
-`benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector in the schematic and in the core cell's layout, and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`). On the extracted netlist the injector drives 0.36 uA into n at slow_cold, against 0.96 uA on the schematic; the cause of the difference was not traced.
+`benches/wur_startup.sp` runs a 10 us supply ramp, a 100 ms ramp and a dip of vdd to 0 V for 10 us, at every corner, each bounded by its stop time and by 200,000 time steps. Its post script `benches/wur_startup.py` (`levelwake/bench/settle.py`) prints the time from the end of each ramp until the block is settled for good (`ramp10_us`, `ramp100m_us`, `dip_us`) and the worst of the three as `settle_us`. Settled means out below a tenth of the supply, v(bd) and v(br) within 0.5 mV of their final values, and the supply current within 50 % of that of a run which the bench makes start by driving 1 uA into the reference node n for 50 us, so a dead reference never reads as settled. Until the block has settled, out can be high, so a receiver must ignore out for the start-up time of the specification table (the `startup` row of `signoff/wur.limits.toml`). A last run holds the reference in its zero-current state and prints `dc_inject_ua`, the current that the start-up path drives into n there. `signoff sim signoff/wur.toml startup --schematic` at the start-up issue gave a worst `settle_us` of 555 us at slow_cold (at most 1000 us) and `dc_inject_ua` of 0.96 uA at slow_cold to 4.5 uA at fast_cold. The planted fault `startup_removed` disconnects the injector in the schematic and in the core cell's layout, and is not caught, because the reference of this block also starts from its own loop gain in the kit's models (`wur:faults:startup_removed` in `signoff/pending`). On the extracted netlist the injector drives 0.36 uA into n at slow_cold, against 0.96 uA on the schematic; the cause of the difference was not traced.
 
 The noise bench (`benches/wur_noise.py`, a signoff command that runs `benches/wur_noise.sp` and `benches/wur_noise_tran.sp`) takes the operating point with no RF, where cd sits near vdd and the first stage's gain from v(bd) - v(br) to cd is about 6. `.noise` gives the noise at cd from every device, and `.ac` with a test current at br gives that gain and the transfer from a current at br to v(bd) - v(br). The noise referred to the input is integrated from 312.5 Hz (the inverse of 32 bit times) up to the first stage's 3 dB bandwidth, and a white noise current at br (a trrandom source, Gaussian with a new sample every 2 us, because a trnoise source draws differently in every run and trrandom follows the run's seed) is sized to give the same rms through that transfer. A transient with only that source then reads the rms of v(bd) - v(br) over the same band from its spectrum, and `noise.ratio` is that rms over the `.noise` one. `levelwake/bench/noise.py` holds the arithmetic. At the typical corner the density at 1 kHz is 238 nV/rtHz, of which the collector shot noise of the pair is 75 nV/rtHz against 73 nV/rtHz by hand (`tests/test_noise.py`); the mirror in triode, the cascodes and the bias make up the rest.
 
