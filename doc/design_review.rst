@@ -183,7 +183,7 @@ The review of the held-out runs ran the schematic with seeds and a word that CI 
 The layout, extracted
 ---------------------
 
-Findings 21 to 27 and 32 came from runs on the extracted netlist of the first layout and from a reading of the plan, the benches and the extraction logs. Findings 28 to 31 came from the review of the repair of finding 21. Every row of ``signoff/wur.toml`` is now judged on the extracted netlist, so the rows named below are measured there.
+Findings 21 to 27 and 32 came from runs on the extracted netlist of the first layout and from a reading of the plan, the benches and the extraction logs. Findings 28 to 31 came from the review of the repair of finding 21. Finding 33 came from a check of the built GDS that each via lies inside both its metals. Every row of ``signoff/wur.toml`` is now judged on the extracted netlist, so the rows named below are measured there.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,10 @@ Findings 21 to 27 and 32 came from runs on the extracted netlist of the first la
      - Out is high from power-on, and after a return of the supply, until start-up has settled.
      - The README's out row and start-up paragraph; the ``startup`` row, whose settled state requires out low.
      - Documented.
+   * - 33
+     - The TopVia1 on each of the pair's collector trunks, ca and cb, stood 60 nm off both sides of its 0.3 um Metal5 trunk, which the kit's TV1.c enclosure check and signoff's DRC pass.
+     - ``tests/test_wur_layout.py::test_cuts_on_metal`` on the block and its stand-in, with ``test_cuts_off_metal_found``; signoff's DRC, LVS and extraction (``make layout-wur``).
+     - Mended. Every TopVia1 stands on a 0.62 um Metal5 island.
 
 The idle margin now takes its falling trip from a run of the offset deck on the idle bench's own netlist and corner, at every nominal run, and no longer from a table of schematic runs (``benches/wur_idle.py``, ``tests/test_idle.py``).
 

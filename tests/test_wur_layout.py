@@ -314,3 +314,81 @@ def test_port_rows_spaced(block, request):
     cell, gds = request.getfixturevalue(block)
     print(f"{block}: every resistor port row keeps Mn_e from other Metal4", flush=True)
     assert port_row_crowding(gds) == []
+
+
+# Each cut inside both its metals. The kit's TV1.c is an enclosure check, and it passes a TopVia1 that stands
+# partly off its Metal5.
+
+CUTS = [("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
+        ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1")]
+
+
+def cuts_off_metal(gds):
+    """Pieces of each via of the flattened wur that lie outside the metal below or above it, as (via, metal, box)."""
+    library = gdstk.read_gds(str(gds))
+    tops = [cell for cell in library.top_level() if cell.name == "wur"]
+    if not tops:
+        raise AssertionError(f"{gds} holds no top cell wur")
+    top = tops[0]
+
+    def drawn(name):
+        number, datatype = layer(name)
+        return top.get_polygons(layer=number, datatype=datatype)
+
+    outside = []
+    for cut, below, above in CUTS:
+        cuts = drawn(cut)
+        if not cuts:
+            raise AssertionError(f"wur in {gds} has no {cut}")
+        for metal in (below, above):
+            for piece in gdstk.boolean(cuts, drawn(metal), "not", precision=1e-4):
+                outside.append((cut, metal, wur_layout._box(piece)))
+    return outside
+
+
+def test_cuts_off_metal_found(full, tmp_path):
+    print("a TopVia1 5 nm past its Metal5 is found, one flush with its edge is not, and a block without "
+          "TopVia1 or without wur is refused", flush=True)
+    library = gdstk.read_gds(str(full[1]))
+    top = [member for member in library.top_level() if member.name == "wur"][0]
+    size = round(rule("TV1_a") * 1000)
+    metal5, topvia1, topmetal1 = layer("Metal5"), layer("TopVia1"), layer("TopMetal1")
+
+    def add(number_datatype, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0 * NM, y0 * NM), (x1 * NM, y1 * NM), layer=number_datatype[0],
+                                datatype=number_datatype[1]))
+
+    # Two Metal5 plates off the block, each under a TopMetal1 plate, one via flush and one 5 nm over the edge
+    for x in (200000, 210000):
+        add(metal5, x, 0, x + 1000, 1000)
+        add(topmetal1, x - 1000, -1000, x + 2000, 2000)
+    add(topvia1, 200000 + 1000 - size, 0, 200000 + 1000, size)
+    add(topvia1, 210000 + 1000 - size + 5, 0, 210000 + 1000 + 5, size)
+    planted = tmp_path / "planted.gds"
+    library.write_gds(str(planted))
+    assert cuts_off_metal(planted) == [("TopVia1", "Metal5", Box(211000, 0, 211005, size))]
+
+    top.remove(*[shape for shape in top.polygons if (shape.layer, shape.datatype) == topvia1])
+    for reference in top.references:
+        if reference.cell.get_polygons(layer=topvia1[0], datatype=topvia1[1]):
+            top.remove(reference)
+    bare = tmp_path / "bare.gds"
+    library.write_gds(str(bare))
+    with pytest.raises(AssertionError, match="has no TopVia1"):
+        cuts_off_metal(bare)
+
+    other = gdstk.Library()
+    other.add(gdstk.Cell("not_wur"))
+    renamed = tmp_path / "renamed.gds"
+    other.write_gds(str(renamed))
+    with pytest.raises(AssertionError, match="no top cell wur"):
+        cuts_off_metal(renamed)
+    with pytest.raises(OSError):
+        cuts_off_metal(tmp_path / "missing.gds")
+
+
+@pytest.mark.parametrize("block", ["full", "stand_in"])
+def test_cuts_on_metal(block, request):
+    cell, gds = request.getfixturevalue(block)
+    print(f"{block}: every via lies wholly inside the metal below and the metal above it", flush=True)
+    assert cuts_off_metal(gds) == []

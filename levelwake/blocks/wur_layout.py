@@ -154,14 +154,20 @@ class Block:
         self.rect(name, Box(x - half, y - half, x - half + size, y - half + size))
 
     def stack(self, x, y, low, high, vertical=True):
-        """Vias from one metal up to another at a point, with a pad on each metal between."""
+        """Vias from one metal up to another at a point, with a pad on each metal between.
+
+        A TopVia1 is wider than any Metal5 wire, so it always gets a Metal5 island, also where the stack
+        starts on Metal5.
+        """
         start, stop = METALS.index(low), METALS.index(high)
         for lower, upper in zip(METALS[start:stop], METALS[start + 1:stop + 1]):
             self.via(VIAS[(lower, upper)], x, y)
+        if high == "TopMetal1":
+            self.rect("Metal5", Box(x - ISLAND // 2, y - ISLAND // 2, x + ISLAND // 2, y + ISLAND // 2))
         for metal in METALS[start + 1:stop]:
             if metal == "Metal5" and high == "TopMetal1":
-                self.rect(metal, Box(x - ISLAND // 2, y - ISLAND // 2, x + ISLAND // 2, y + ISLAND // 2))
-            elif vertical:
+                continue
+            if vertical:
                 self.rect(metal, Box(x - WIRE // 2, y - PAD // 2, x + WIRE // 2, y + PAD // 2))
             else:
                 self.rect(metal, Box(x - PAD // 2, y - WIRE // 2, x + PAD // 2, y + WIRE // 2))

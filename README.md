@@ -242,7 +242,7 @@ The schematic is `schematics/wur.sch`. `make wur` builds the four primitives of 
 
 ### Layout
 
-`python -m levelwake.build wur --out build/wur.gds` (`levelwake/blocks/wur_layout.py`) builds the block in 150 um by 150 um. The HBT pair runs along the bottom with Cf and the two collector filters over it as MIM on one Metal5 sheet at vss. Above it, Cc and Cc' (a `cap_array` of 16 and 16 units with no ring, as the demo `cap_pair`) cover a strip that holds the small-device core cell, the reference resistors, Rb and the 7:8 mirror, so the RF coupling capacitor's plates lie nowhere over the replica's tracks. The core cell (`levelwake/blocks/wur_core.py`) holds every MOS device of the schematic, the cascode-bias resistors and the vb diode, with the long devices turned on end, and brings its 13 outside nets to Metal3 pads on its left edge. Top-level nets run on Metal3 lanes up the left margin and on Metal4 under the MIMs. The ports rf, out, br, vdd and vss are labelled on metal at the edge, and bd, br, e, cd and cr in the top cell.
+`python -m levelwake.build wur --out build/wur.gds` (`levelwake/blocks/wur_layout.py`) builds the block in 150 um by 150 um. The HBT pair runs along the bottom with Cf and the two collector filters over it as MIM on one Metal5 sheet at vss. Above it, Cc and Cc' (a `cap_array` of 16 and 16 units with no ring, as the demo `cap_pair`) cover a strip that holds the small-device core cell, the reference resistors, Rb and the 7:8 mirror, so the RF coupling capacitor's plates lie nowhere over the replica's tracks. The core cell (`levelwake/blocks/wur_core.py`) holds every MOS device of the schematic, the cascode-bias resistors and the vb diode, with the long devices turned on end, and brings its 13 outside nets to Metal3 pads on its left edge. Top-level nets run on Metal3 lanes up the left margin and on Metal4 under the MIMs. The ports rf, out, br, vdd and vss are labelled on metal at the edge, and bd, br, e, cd and cr in the top cell. Every TopVia1 stands on a Metal5 island 0.62 um wide, also where it lands on one of the pair's 0.3 um collector trunks, and `tests/test_wur_layout.py` requires every via of the block to lie wholly inside the metal below and the metal above it, which the kit's enclosure rule TV1.c does not test for a via that stands partly off its Metal5.
 
 | Part | Origin (um) | Outline (um) |
 |---|---|---|
