@@ -348,7 +348,7 @@ def cuts_off_metal(gds):
 
 def test_cuts_off_metal_found(full, tmp_path):
     print("a TopVia1 5 nm past its Metal5 is found, one flush with its edge is not, and a block without "
-          "TopVia1 or without wur is refused", flush=True)
+          "TopVia1, a GDS without wur, a missing file and a garbled one are refused", flush=True)
     library = gdstk.read_gds(str(full[1]))
     top = [member for member in library.top_level() if member.name == "wur"][0]
     size = round(rule("TV1_a") * 1000)
@@ -385,6 +385,10 @@ def test_cuts_off_metal_found(full, tmp_path):
         cuts_off_metal(renamed)
     with pytest.raises(OSError):
         cuts_off_metal(tmp_path / "missing.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a GDS file\n")
+    with pytest.raises(OSError):
+        cuts_off_metal(garbled)
 
 
 @pytest.mark.parametrize("block", ["full", "stand_in"])
