@@ -318,11 +318,6 @@ def test_port_rows_spaced(block, request):
 
 # Each cut inside both its metals. The kit's TV1.c is an enclosure check, and it passes a TopVia1 that stands
 # partly off its Metal5.
-
-CUTS = [("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"),
-        ("Via4", "Metal4", "Metal5"), ("TopVia1", "Metal5", "TopMetal1")]
-
-
 def cuts_off_metal(gds):
     """Pieces of each via of the flattened wur that lie outside the metal below or above it, as (via, metal, box)."""
     library = gdstk.read_gds(str(gds))
@@ -336,7 +331,7 @@ def cuts_off_metal(gds):
         return top.get_polygons(layer=number, datatype=datatype)
 
     outside = []
-    for cut, below, above in CUTS:
+    for (below, above), cut in wur_layout.VIAS.items():
         cuts = drawn(cut)
         if not cuts:
             raise AssertionError(f"wur in {gds} has no {cut}")

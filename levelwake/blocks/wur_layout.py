@@ -165,7 +165,7 @@ class Block:
         if high == "TopMetal1":
             self.rect("Metal5", Box(x - ISLAND // 2, y - ISLAND // 2, x + ISLAND // 2, y + ISLAND // 2))
         for metal in METALS[start + 1:stop]:
-            if metal == "Metal5" and high == "TopMetal1":
+            if metal == "Metal5":
                 continue
             if vertical:
                 self.rect(metal, Box(x - WIRE // 2, y - PAD // 2, x + WIRE // 2, y + PAD // 2))
